@@ -1,0 +1,54 @@
+PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
+PDK     ?= sky130A
+XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+BLOCKS = bias inswitch preamp trimdac clksel strongarm srlatch
+NETLISTS = $(BLOCKS:%=build/xschem/%.spice)
+SCHEMATICS = $(BLOCKS:%=xschem/%.sch)
+
+.PHONY: all netlists schematics cosim test signoff check demo clean
+
+all: netlists cosim
+
+# leaf schematics
+schematics: $(SCHEMATICS)
+
+xschem/%.sch xschem/%.sym: xschem/src/%.cir xschem/schgen.py
+	$(PYTHON) xschem/schgen.py $< xschem
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder in HOME, and runs started together want the undo
+# buffer in memory
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/xschem $*.sch > $(CURDIR)/build/xschem/$*.log 2>&1
+	@test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+# calibration logic for d_cosim
+cosim: build/cosim/slicer_cal.vvp
+
+build/cosim/slicer_cal.vvp: rtl/slicer_cal.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ $^
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/slicer.toml
+
+check: test signoff
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# calibrate and slice at the typical corner
+demo: all
+	signoff sim signoff/slicer.toml calibrate --corner tt
+	signoff sim signoff/slicer.toml slice --corner tt
+
+clean:
+	rm -rf build
