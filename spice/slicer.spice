@@ -1,1 +1,23 @@
-* top
+* slicer: analog top of the self-calibrating data slicer
+
+.subckt slicer vdd vss inp inn vcm ibias clk_data clk_cal cal
++ code0 code1 code2 code3 code4 code5 q qb
+
+* bias
+xbias vdd vss ibias vbn vbn_trim vcas bias
+
+* input switches
+xinsw vdd vss cal inp inn vcm pp pn inswitch
+
+* preamplifier and trim
+xpre vdd vss pp pn vbn outp outn preamp
+xtrim vdd vss cal code0 code1 code2 code3 code4 code5 vbn_trim vcas outp outn trimdac
+
+* clock select
+xclk vdd vss cal clk_cal clk_data clk_sa clksel
+
+* decision
+xsa vdd vss clk_sa outp outn sb rb strongarm
+xlat vdd vss sb rb q qb srlatch
+
+.ends slicer
