@@ -8,6 +8,7 @@ NETLISTS = $(BLOCKS:%=build/xschem/%.spice)
 SCHEMATICS = $(BLOCKS:%=xschem/%.sch)
 
 .PHONY: all netlists schematics cosim test signoff check demo clean
+.PRECIOUS: xschem/%.sch xschem/%.sym
 
 all: netlists cosim
 
@@ -31,15 +32,18 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 # calibration logic for d_cosim
 cosim: build/cosim/slicer_cal.vvp
 
-build/cosim/slicer_cal.vvp: rtl/slicer_cal.sv
+build/cosim/slicer_cal.vvp: rtl/slicer_cal.sv rtl/slicer_cal_clock_gate.sv
 	@mkdir -p build/cosim
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -Wall -s slicer_cal -o $@ $^
 
 test: all
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, whole
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/slicer.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test signoff
 	@echo "signoff/pending:"

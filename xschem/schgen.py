@@ -2,7 +2,8 @@
 """Type out an xschem leaf schematic and its symbol from a short device list.
 
 The device list (xschem/src/BLOCK.cir) reads like a SPICE subcircuit, one device a
-line, with the reason for its size after a semicolon. Every terminal gets a net
+line, with the reason for its size after a semicolon, and NAME[n] for n repeated
+devices. Every terminal gets a net
 label, so the schematic connects by name, and the reason is placed as text beside
 the device.
 """
@@ -56,6 +57,10 @@ def parse(path):
         if words[0] == ".end":
             break
         kind = words[0][0].upper()
+        name, copies = words[0], 1
+        repeat = re.fullmatch(r"(\w+)\[(\d+)\]", name)
+        if repeat:
+            name, copies = repeat.group(1), int(repeat.group(2))
         positional = [w for w in words[1:] if "=" not in w]
         params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
         if kind == "M":
@@ -69,7 +74,12 @@ def parse(path):
                 sys.exit(f"{path}:{number}: a wire load takes p m and a value: {raw}")
         else:
             sys.exit(f"{path}:{number}: unknown device: {raw}")
-        devices.append(Device(words[0], positional[:-1], positional[-1], params, note))
+        # NAME[n] repeats the device n times, as NAME_1 to NAME_n, each with its own
+        # mismatch draw
+        for index in range(copies):
+            label = f"{name}_{index + 1}" if repeat else name
+            devices.append(Device(label, positional[:-1], positional[-1], params,
+                                  note if index == 0 else ""))
     if not ports:
         sys.exit(f"{path}: no .ports line")
     return title, ports, devices

@@ -1,0 +1,50 @@
+* Whole-slicer fixture shared by the calibrate, slice and supply benches
+* The deck defines vsup (the supply source), rst_n_src and vdiff_src, and the
+* parameters fclk and vdd.
+
+* supply through 2 ohm
+rsup vsup vdd_ip 2
+
+* bias current, fed from the supply
+iibias vdd_ip ibias 20u
+
+* clocks from 50 ohm with 50 ps edges
+vclkd clkd_src 0 pulse(0 {vdd} 0 50p 50p {0.5/fclk-50p} {1/fclk})
+rclkd clkd_src clk_data 50
+vclkc clkc_src 0 pulse(0 {vdd} 0 50p 50p {5n-50p} 10n)
+rclkc clkc_src clk_cal 50
+rrst rst_n_src rst_n 50
+
+* common mode and inputs from 50 ohm
+vvcm vcm_src 0 1.0
+rvcm vcm_src vcm 50
+binp inp_src 0 v = 1.0 + v(vdiff_src)/2
+binn inn_src 0 v = 1.0 - v(vdiff_src)/2
+rinp inp_src inp 50
+rinn inn_src inn 50
+
+* slicer and its logic
+xdut vdd_ip 0 inp inn vcm ibias clk_data clk_cal cal
++ code0 code1 code2 code3 code4 code5 q qb slicer
+xlogic vdd_ip 0 clk_cal rst_n q code0 code1 code2 code3 code4 code5 cal done slicer_logic
+
+* latch load, on its own supply so that its power is not the slicer's
+vff vdd_ff 0 {vdd}
+xff clk_data q 0 0 vdd_ff vdd_ff q_ff sky130_fd_sc_hd__dfxtp_1
+
+* PRBS7 (x^7 + x^6 + 1) at the data rate, changing on the rising clock edge so that
+* every bit is centred on a falling (deciding) edge; prbs is +-1 V
+aprbs_clk [clkd_src] [prbs_clk] prbs_adc
+.model prbs_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model prbs_dff d_dff(clk_delay=10p set_delay=10p reset_delay=10p ic=1 rise_delay=1p fall_delay=1p)
+.model prbs_xor d_xor(rise_delay=1p fall_delay=1p)
+aprbs1 prbs_s0 prbs_clk null null prbs_s1 prbs_n1 prbs_dff
+aprbs2 prbs_s1 prbs_clk null null prbs_s2 prbs_n2 prbs_dff
+aprbs3 prbs_s2 prbs_clk null null prbs_s3 prbs_n3 prbs_dff
+aprbs4 prbs_s3 prbs_clk null null prbs_s4 prbs_n4 prbs_dff
+aprbs5 prbs_s4 prbs_clk null null prbs_s5 prbs_n5 prbs_dff
+aprbs6 prbs_s5 prbs_clk null null prbs_s6 prbs_n6 prbs_dff
+aprbs7 prbs_s6 prbs_clk null null prbs_s7 prbs_n7 prbs_dff
+aprbsx [prbs_s6 prbs_s7] prbs_s0 prbs_xor
+aprbs_out [prbs_s7] [prbs] prbs_dac
+.model prbs_dac dac_bridge(out_low=-1 out_high=1 out_undef=0 t_rise=50p t_fall=50p)

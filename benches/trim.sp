@@ -1,0 +1,114 @@
+* trim: trim DAC reach and step referred to the preamp input
+
+* supply
+vsup vsup 0 {vdd}
+rsup vsup vdd 2
+vgnd vss 0 0
+iibias vdd ibias 20u
+
+* inputs from 50 ohm, common mode 1.0 V
+vdif vdif_src 0 0
+binp inp_src 0 v = 1.0 + v(vdif_src)/2
+binn inn_src 0 v = 1.0 - v(vdif_src)/2
+rinp inp_src inp 50
+rinn inn_src inn 50
+vvcm vcm_src 0 1.0
+rvcm vcm_src vcm 50
+
+* cal low, StrongARM clock held high (reset)
+vcal cal_src 0 0
+rcal cal_src cal 50
+bhigh high_src 0 v = v(vdd)
+rclk high_src clk 50
+
+* code bits, 1 or 0 on the bit sources
+vbit0 bit0 0 0
+vbit1 bit1 0 0
+vbit2 bit2 0 0
+vbit3 bit3 0 0
+vbit4 bit4 0 0
+vbit5 bit5 0 0
+bc0 c0_src 0 v = v(vdd) * v(bit0)
+bc1 c1_src 0 v = v(vdd) * v(bit1)
+bc2 c2_src 0 v = v(vdd) * v(bit2)
+bc3 c3_src 0 v = v(vdd) * v(bit3)
+bc4 c4_src 0 v = v(vdd) * v(bit4)
+bc5 c5_src 0 v = v(vdd) * v(bit5)
+rc0 c0_src code0 50
+rc1 c1_src code1 50
+rc2 c2_src code2 50
+rc3 c3_src code3 50
+rc4 c4_src code4 50
+rc5 c5_src code5 50
+
+* front end with the StrongARM as its load
+xbias vdd vss ibias vbn vbn_trim vcas bias
+xsw vdd vss cal inp inn vcm pp pn inswitch
+xpre vdd vss pp pn vbn outp outn preamp
+xtrim vdd vss cal code0 code1 code2 code3 code4 code5 vbn_trim vcas outp outn trimdac
+xsa vdd vss clk outp outn sb rb strongarm
+
+.control
+set num_threads=1
+set ok = 1
+set codes = ( 0 15 16 31 32 47 48 63 )
+
+* input threshold (outp = outn) at each code
+foreach code $codes
+  let c = $code
+  let b = 0
+  repeat 6
+    let bit = floor(c / 2^b) - 2 * floor(c / 2^(b + 1))
+    alter vbit$&b dc = $&bit
+    let b = b + 1
+  end
+
+  * coarse sweep for the bracket, then a fine one across it
+  dc vdif -46m 46m 2m
+  let vod = v(outp) - v(outn)
+  let th = -1
+  meas dc th when vod=0 cross=1 > /dev/null
+  if th eq -1
+    set ok = 0
+    let th = 0
+  end
+  let lo = th - 0.5m
+  let hi = th + 0.5m
+  dc vdif $&lo $&hi 0.05m
+  let vod = v(outp) - v(outn)
+  let th = -1
+  meas dc th when vod=0 cross=1 > /dev/null
+  if th eq -1
+    set ok = 0
+  end
+  let th_mv = th * 1e3
+  set th$code = "$&th_mv"
+end
+
+if $ok eq 1
+  let mid = $th32
+  let low = $th0
+  let high = $th63
+  let range = min(abs(low - mid), abs(high - mid))
+  let step = abs(high - low) / 63
+  let steps = vector(3)
+  let steps[0] = abs($th16 - $th15)
+  let steps[1] = abs($th32 - $th31)
+  let steps[2] = abs($th48 - $th47)
+  let max_step = maximum(steps)
+  echo "threshold_mv_0 = $th0"
+  echo "threshold_mv_15 = $th15"
+  echo "threshold_mv_16 = $th16"
+  echo "threshold_mv_31 = $th31"
+  echo "threshold_mv_32 = $th32"
+  echo "threshold_mv_47 = $th47"
+  echo "threshold_mv_48 = $th48"
+  echo "threshold_mv_63 = $th63"
+  echo "range_mv = $&range"
+  echo "step_mv = $&step"
+  echo "max_step_mv = $&max_step"
+else
+  echo "trim: a threshold was not found, no figures"
+end
+.endc
+.end

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan of the slicer was reviewed before any circuit was drawn, and reviewed
+again later by reading the plan against the specification. The table keeps each
+finding with its failing case, its severity, the fix that went into the design and
+the run that covers it. A run marked *later* does not exist yet and stands in the
+pending list of the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The gain budget left out the output conductance. With T = 0.65 at k = 0.7,
+       go is about 0.08 gd, so the gain was 5.4 (14.7 dB) at tt and near 14 dB at
+       ff_hot, where the pair loses 11% of its gm/Id.
+     - serious
+     - Gain taken as gm1/(gd(1 - k) + go). Loads in strong inversion (gm/Id about
+       6.5) and k = 0.72 give about 17 dB at tt with T = 0.67.
+     - preamp_ac at every corner prints gain_db and regen_ratio, with the gm and
+       gds of the pair and both loads and the gain computed from them beside it.
+       The crossing ff 1.62 V 85 C is *later*.
+   * - R2
+     - Loads sized for a 2.5 mV share of offset put about 140 fF on each output,
+       and the bandwidth fell to about 200 MHz.
+     - serious
+     - Loads sized for capacitance (C_out about 85 fF) and their offset bought
+       back by the trim. Raw sigma budget of 6 mV against a reach of at least
+       27 mV. Tail raised to 300 uA.
+     - preamp_ac prints bw_mhz at every corner. calibrate prints raw_offset_mv for
+       six seeds at each corner, beside trim range_mv.
+   * - R3
+     - The series gate's input pole was 1.1 to 1.3 GHz at ss_cold, where the PMOS
+       at 1.0 V has a threshold near 0.88 V with body effect.
+     - serious
+     - Series PMOS in an n-well tied to its input side, on-resistance at most
+       600 ohm, input pole at least 1.5 GHz.
+     - preamp_ac prints input_pole_ghz at every corner, and the inswitch bench
+       prints ron_ohm. The run with the other well connection is *later*.
+   * - R4
+     - The residual did not close at the hot corners. The step grew to 1.2 mV at
+       ff_hot, and a narrow trim unit had 11% current sigma, so a draw at the code
+       31 to 32 carry left 1.7 to 1.9 mV.
+     - serious
+     - Trim unit matched to about 1.3% with its own diode and current density, and
+       the carry mismatch put into the residual budget.
+     - trim prints range_mv, step_mv and max_step_mv across the carries 15/16,
+       31/32 and 47/48 at every corner. calibrate at ff_hot on a seed whose offset
+       lands at the 31/32 carry is *later*.
+   * - R5
+     - Clock to output had no margin at ss_cold, where an NMOS StrongARM pair sat
+       near threshold on the preamp's low output common mode. The total came to
+       1.03 to 1.3 ns against 1.0 ns.
+     - serious
+     - PMOS-input StrongARM, inverters into the NAND latch, two-stage clock mux.
+       Budget 0.25 + 0.45 + 0.2 = 0.9 ns.
+     - slice prints clksel_ns, strongarm_ns and latch_ns beside delay_ns at every
+       corner, and the decision bench prints the same for the decision path alone.
+   * - R6
+     - The model bench compared two different mismatch draws, since ngspice draws
+       mismatch in netlist order.
+     - serious
+     - The model takes its offset from the raw-threshold ramp of the same
+       whole-slicer run.
+     - model at tt, seed 1, is *later*.
+   * - R7
+     - q was registered on the clock edge that starts the next decision, inside
+       the window where q changes.
+     - minor
+     - q registered half a period after the decision. C3 below moved this to the
+       rising edge.
+     - calibrate and slice run the registered logic. The flow's slack with input
+       delays on q and the logic bench with the decision delay swept are *later*.
+   * - R8
+     - A reset after done, with the clock stopped, could not restart a
+       synchronously reset search, and a reset in mid-search could send a runt
+       clock through the mux.
+     - minor
+     - Asynchronous reset, and the clock gate is enabled whenever done or rst_n is
+       low. Decisions in the first clock after a mode change are ignored.
+     - calibrate and slice use the asynchronous reset. The logic bench and the
+       Icarus reset test with a reset after done and one in mid-search are
+       *later*.
+   * - C1
+     - Temperature alone uses the gm1 allowance of 1.26 (about 12% up at -20 C and
+       11% down at 85 C), and the carry term was under-counted: with a 1.3 step
+       carry gap the error is 0.8 of a step, not 0.65, so ss at 85 C with a
+       1.19 mV step gives 1.55 mV.
+     - serious
+     - Budget gm1 over process and temperature together, and count the carry as
+       0.8 of a step.
+     - trim at every corner. The crossings ss 1.62 V 85 C and ff 1.98 V -20 C,
+       where process and temperature add, are *later*.
+   * - C2
+     - The supply bench tried one ripple alignment, 0.5 ns before the StrongARM
+       decides at ss_cold, after most of a fast disturbance has decayed.
+     - serious
+     - The ripple lead is a parameter of the supply bench (ripple_lead).
+     - supply at 0.25 ns lead. The sweep over a whole 2.5 ns clock period, and
+       each corner's worst lead in CI, are *later*.
+   * - C3
+     - The StrongARM's PMOS tail decides on the falling clock edge, and the mux
+       does not invert, so a logic that took q on the falling edge of clk_cal
+       raced the latch. preamp_ac held the StrongARM in its deciding state.
+     - serious
+     - Both clocks sample on the falling edge, as the port table states. q is
+       registered on the rising edge of clk_cal, and preamp_ac holds the
+       StrongARM clock high.
+     - calibrate and slice, with the rising-edge register. The flow's
+       constraints on q are *later*.

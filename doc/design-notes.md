@@ -1,0 +1,55 @@
+# Design notes
+
+Each entry is a design failure met while building the slicer, with its cause and
+the fix that went in.
+
+## Transient runs ten times longer than needed
+
+The whole-slicer benches first ran with a print step of 10 ps, and ngspice took
+that as the largest time step, so a 1.4 us calibration took 5 minutes. The step
+is now 50 ps. The edges still get fine steps from the truncation error control
+and the XSPICE breakpoints, and the calibrate run at tt gave the same thresholds
+and code in 2.2 minutes.
+
+## LVT PMOS below its smallest length
+
+A pfet_01v8_lvt at L = 0.15 um stopped ngspice with "could not find a valid
+modelname", because the kit bins that device from L = 0.35 um. Every LVT PMOS of
+the design is now at L = 0.35 um or longer.
+
+## StrongARM late at ff_hot
+
+The first StrongARM took 0.61 ns at ff_hot with its inputs at 1.5 V, because
+regular-threshold output inverters fired late on the slowly rising internal nodes.
+Skewed inverters with an LVT NMOS brought it to 0.37 ns there, and saved about
+60 ps at ss_cold.
+
+## StrongARM bench at the wrong common mode
+
+With its inputs at 1.0 V, the StrongARM made no decision at ss_cold, where that
+leaves its PMOS pair 0.62 V of Vsg. The decision bench now sets the input common
+mode to the preamp's output level at each corner (1.15 V at tt, 0.83 V at ss_cold,
+1.49 V at ff_hot).
+
+## StrongARM pair too small for the real common mode
+
+The preamp's output sits at 0.83 V at ss_cold, not the 0.7 V of the first budget,
+and there a 3 um input pair took 0.56 ns. The pair went to 6 um, which raises the
+StrongARM's input capacitance to about 12 fF a side against the 8 fF of the output
+budget.
+
+## Losing StrongARM output glitched
+
+At a large overdrive the losing internal node rose with the winner, and its
+output inverter glitched low. The NMOS of the cross-coupled pair was too weak
+behind low-threshold inverters. It went from 0.5 to 0.7 um.
+
+## Series gates leaked the calibration PRBS
+
+The input switches isolated by only 29 dB at ss_cold with a 2 um shunt PMOS,
+which is weak when cold. A 16 um shunt PMOS in a well tied to vcm gives 46 dB.
+
+## Figures taken from internal measures
+
+An internal meas printed as `name = value` was read as a figure of the bench. Such
+intermediate measures now go to /dev/null, and only figures are printed.
