@@ -12,7 +12,7 @@ Mpout vcas pgate vdd vdd pfet_01v8 W=39.4 L=2 ; 1.5% short of the diode, sets Iu
 Rcas vcas vbn_trim vss res_high_po_0p69 L=20 ; about 10 kohm, 0.2 V of cascode lift
 
 * trim diode, built of the trim DAC's own unit so that the ratio holds at every corner
-Mtdio[22] vbn_trim vbn_trim vss vss nfet_01v8 W=1 L=10 ; unit, 22 of them give Iu of about ibias/22
+Mtdio[22] vbn_trim vbn_trim vss vss nfet_01v8 W=2 L=20 ; unit, 22 of them give Iu of about ibias/22
 
 * wiring
 Cwbn vbn vss 5f ; estimated wire load
