@@ -7,7 +7,7 @@ BLOCKS = bias inswitch preamp trimdac clksel strongarm srlatch
 NETLISTS = $(BLOCKS:%=build/xschem/%.spice)
 SCHEMATICS = $(BLOCKS:%=xschem/%.sch)
 
-.PHONY: all netlists schematics cosim test signoff check demo clean
+.PHONY: all netlists schematics cosim test signoff check demo clean ripple-sweep
 .PRECIOUS: xschem/%.sch xschem/%.sym
 
 all: netlists cosim
@@ -56,3 +56,12 @@ demo: all
 
 clean:
 	rm -rf build
+
+# ripple edge swept over a whole 2.5 ns clock period, 0.25 ns apart (long; not in CI)
+CORNER ?= tt
+RIPPLE_LEADS = 0,0.25e-9,0.5e-9,0.75e-9,1e-9,1.25e-9,1.5e-9,1.75e-9,2e-9,2.25e-9
+
+ripple-sweep: all
+	@mkdir -p build/sweep
+	signoff sim signoff/slicer.toml supply --corner $(CORNER) --samples 0 \
+	  --at ripple_lead=$(RIPPLE_LEADS) | tee build/sweep/ripple_$(CORNER).txt

@@ -10,7 +10,9 @@
 * ripple from t_ripple, then a second ramp around the held threshold. The ripple
 * edges come ripple_lead ahead of a sampling (falling) edge at the clock port.
 .param t_release=32n t_ramp0=690n t_ramp1=1090n
-.param ripple_lead=0.25n t_ripple={(floor(1100n*fclk) + 0.5)/fclk - ripple_lead}
+.param ripple_lead=0.25n
+.param lead={ripple_lead}
+.param t_ripple={(floor(1100n*fclk) + 0.5)/fclk - lead}
 .param t_ramp2={t_ripple + 20n} t_ramp3={t_ramp2 + 800n}
 .param ramp_span=4m ripple=50m
 
