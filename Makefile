@@ -45,23 +45,25 @@ CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: test signoff
-	@echo "signoff/pending:"
-	@cat signoff/pending
+# the open items are printed whatever the verdicts were
+check: test
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	  echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # calibrate and slice at the typical corner
 demo: all
-	signoff sim signoff/slicer.toml calibrate --corner tt
-	signoff sim signoff/slicer.toml slice --corner tt
+	signoff sim signoff/slicer.toml calibrate slice --corner tt --samples 0
 
 clean:
 	rm -rf build
 
 # ripple edge swept over a whole 2.5 ns clock period, 0.25 ns apart (long; not in CI)
 CORNER ?= tt
+JOBS ?= 2
 RIPPLE_LEADS = 0,0.25e-9,0.5e-9,0.75e-9,1e-9,1.25e-9,1.5e-9,1.75e-9,2e-9,2.25e-9
 
 ripple-sweep: all
 	@mkdir -p build/sweep
-	signoff sim signoff/slicer.toml supply --corner $(CORNER) --samples 0 \
-	  --at ripple_lead=$(RIPPLE_LEADS) | tee build/sweep/ripple_$(CORNER).txt
+	signoff sim signoff/slicer.toml supply --corner $(CORNER) --samples 0 -j $(JOBS) \
+	  --out build/sweep/ripple_$(CORNER) --at ripple_lead=$(RIPPLE_LEADS) \
+	  | tee build/sweep/ripple_$(CORNER).txt

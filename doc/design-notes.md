@@ -53,3 +53,36 @@ which is weak when cold. A 16 um shunt PMOS in a well tied to vcm gives 46 dB.
 
 An internal meas printed as `name = value` was read as a figure of the bench. Such
 intermediate measures now go to /dev/null, and only figures are printed.
+
+## One wide trim device per cell
+
+A trim cell drawn as one device of a width in proportion to its weight does not
+give currents in ratio: the kit's model gives a 32 um device 17 to 27% more
+current than 32 devices of 1 um, which would put several steps of error on the
+31/32 carry. Every cell is now 2^k repeated unit devices.
+
+## Trim unit too small for the carries
+
+Case C1 of the project's design review found that a unit of one gate area leaves
+too little for the carry error in the residual budget. The unit is now four times the gate area
+(W = 2 um, L = 20 um, 40 um2), which halves the sigma of each unit's current. The
+trim bench after the change: range 30.41 mV and largest step 0.98 mV at tt, 27.22
+and 0.879 mV at ss_cold, 33.80 and 1.086 mV at ff_hot.
+
+## Half-unit cells
+
+A half cell is two units in series on the same gate, which the trim bench puts at
+0.475 of a unit at every corner, so the ratio does not move with the corner.
+
+## DC sweep cannot show hysteresis
+
+A DC sweep drops the latched state of a bistable load and would show no
+hysteresis at all. The preamp_dc bench finds the crossing with a coarse DC sweep
+and then ramps the input up and down slowly in a transient, 0.05 mV a time step,
+reading both crossings.
+
+## A small figure read as lacking its unit's prefix
+
+A hysteresis of a few microvolts printed in mV reads like a figure missing its
+prefix. The preamp_dc bench rounds it to 10 uV, a fifth of its step, and prints
+both crossings in full beside it.
