@@ -57,13 +57,20 @@ demo: all
 clean:
 	rm -rf build
 
-# ripple edge swept over a whole 2.5 ns clock period, 0.25 ns apart (long; not in CI)
+# Ripple edge swept over a whole 2.5 ns clock period, 0.25 ns apart, and then 50 ps
+# apart on both sides of the sampling edge (long; not in CI). The supply bench's own
+# ripple_lead is the worst lead that these sweeps found; run them again after a change
+# to the decision path or the supply network.
 CORNER ?= tt
 JOBS ?= 2
-RIPPLE_LEADS = 0,0.25e-9,0.5e-9,0.75e-9,1e-9,1.25e-9,1.5e-9,1.75e-9,2e-9,2.25e-9
+RIPPLE_LEADS ?= 0,0.25e-9,0.5e-9,0.75e-9,1e-9,1.25e-9,1.5e-9,1.75e-9,2e-9,2.25e-9
+RIPPLE_LEADS_FINE ?= 0.05e-9,0.1e-9,0.15e-9,0.2e-9,2.3e-9,2.35e-9,2.4e-9,2.45e-9
 
 ripple-sweep: all
 	@mkdir -p build/sweep
 	signoff sim signoff/slicer.toml supply --corner $(CORNER) --samples 0 -j $(JOBS) \
 	  --out build/sweep/ripple_$(CORNER) --at ripple_lead=$(RIPPLE_LEADS) \
-	  | tee build/sweep/ripple_$(CORNER).txt
+	  > build/sweep/ripple_$(CORNER).txt; status=$$?; cat build/sweep/ripple_$(CORNER).txt; exit $$status
+	signoff sim signoff/slicer.toml supply --corner $(CORNER) --samples 0 -j $(JOBS) \
+	  --out build/sweep/fine_$(CORNER) --at ripple_lead=$(RIPPLE_LEADS_FINE) \
+	  > build/sweep/fine_$(CORNER).txt; status=$$?; cat build/sweep/fine_$(CORNER).txt; exit $$status

@@ -9,8 +9,11 @@
 * calibration from 32 ns, a threshold ramp without ripple (held at the first rising q),
 * ripple from t_ripple, then a second ramp around the held threshold. The ripple
 * edges come ripple_lead ahead of a sampling (falling) edge at the clock port.
+* 2.45 ns is 50 ps after the previous sampling edge, while the StrongARM regenerates:
+* the worst lead of the ripple sweeps at tt, ss_cold and ff_hot (make ripple-sweep;
+* the ripple sweep notes in doc/ give each corner's figures).
 .param t_release=32n t_ramp0=690n t_ramp1=1090n
-.param ripple_lead=0.25n
+.param ripple_lead=2.45n
 .param lead={ripple_lead}
 .param t_ripple={(floor(1100n*fclk) + 0.5)/fclk - lead}
 .param t_ramp2={t_ripple + 20n} t_ramp3={t_ramp2 + 800n}

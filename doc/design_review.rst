@@ -94,16 +94,26 @@ pending list of the sign-off configuration.
        1.19 mV step gives 1.55 mV.
      - serious
      - Budget gm1 over process and temperature together, and count the carry as
-       0.8 of a step.
-     - trim at every corner. The crossings ss 1.62 V 85 C and ff 1.98 V -20 C,
-       where process and temperature add, are *later*.
+       0.8 of a step. The trim unit went to four times the planned gate area
+       (W = 2 um, L = 20 um, 40 um2), which takes its current sigma to about
+       0.65% and the carry gap's spread with it, and the half-unit cells are two
+       units in series (0.475 of a unit at every corner).
+     - trim at every corner prints max_step_mv across the carries (0.98, 0.879 and
+       1.086 mV at tt, ss_cold and ff_hot, from the trim runs of the schematic).
+       calibrate prints residual_offset_mv on six seeds a corner. The crossings
+       ss 1.62 V 85 C and ff 1.98 V -20 C, where process and temperature add, are
+       *later*.
    * - C2
      - The supply bench tried one ripple alignment, 0.5 ns before the StrongARM
        decides at ss_cold, after most of a fast disturbance has decayed.
      - serious
-     - The ripple lead is a parameter of the supply bench (ripple_lead).
-     - supply at 0.25 ns lead. The sweep over a whole 2.5 ns clock period, and
-       each corner's worst lead in CI, are *later*.
+     - The ripple lead is a parameter of the supply bench (ripple_lead), swept
+       over a whole clock period at each corner. The worst lead at every corner
+       is 2.45 ns, an edge 50 ps after the previous sampling edge while the
+       StrongARM regenerates, and the bench now uses it.
+     - The ripple sweeps at tt, ss_cold and ff_hot (make ripple-sweep; 0.812,
+       0.543 and 0.934 mV at the worst lead, against 0.438 mV at tt with the first
+       lead of 0.25 ns), and supply in every sign-off run at that lead.
    * - C3
      - The StrongARM's PMOS tail decides on the falling clock edge, and the mux
        does not invert, so a logic that took q on the falling edge of clk_cal
