@@ -100,8 +100,13 @@ pending list of the sign-off configuration.
        units in series (0.475 of a unit at every corner).
      - trim at every corner prints max_step_mv across the carries (0.98, 0.879 and
        1.086 mV at tt, ss_cold and ff_hot, from the trim runs of the schematic).
-       calibrate prints residual_offset_mv on six seeds a corner. The crossings
-       ss 1.62 V 85 C and ff 1.98 V -20 C, where process and temperature add, are
+       calibrate prints residual_offset_mv on six seeds a corner. At the
+       crossings where process and temperature add, trim at ss 1.62 V 85 C gives
+       range 34.05 mV and max_step 1.100 mV, trim at ff 1.98 V -20 C gives range
+       27.43 mV and max_step 0.882 mV, and calibrate on six seeds gives a worst
+       residual of 0.4996 mV at ss 1.62 V 85 C and 0.4004 mV at ff 1.98 V -20 C
+       (signoff sim at the corners ss_cold and ff_hot with --at temp=85 or
+       temp=-20, the trim runs without mismatch). The crossing ff 1.62 V 85 C is
        *later*.
    * - C2
      - The supply bench tried one ripple alignment, 0.5 ns before the StrongARM

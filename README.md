@@ -21,7 +21,38 @@ figure is the residual input offset after calibration, at most 1.5 mV.
 
 ## Results
 
-RESULTS
+Every figure below is from one run of `signoff run signoff/slicer.toml` on
+2026-12-25, on the schematic with estimated wire loads: no block is drawn yet, so
+no figure is from an extracted layout. Where a row has mismatch samples the figure
+is the worst over them (six samples for the offsets and calibration clocks, two
+for the supply shift, ten for stability and hysteresis). The corners are tt
+(1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C). The
+verdict of that run was SIGNOFF OPEN: 12 of 18 items passed, and the six that
+failed are the rows of the model, the logic bench and the logic's flow, which are
+not built yet and stand in signoff/pending.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Errors, PRBS7 at 400 Mb/s after calibration | 0 | 0 | 0 | 0 |
+| Residual offset after calibration, mV | at most 1.5 | 0.500 | 0.450 | 0.600 |
+| Raw offset before calibration, mV | at most 25 | 5.00 | 5.50 | 4.50 |
+| Calibration clocks | at most 64 | 50 | 50 | 50 |
+| Clock to q, ns | at most 1.0 | 0.540 | 0.731 | 0.442 |
+| Threshold shift with supply ripple, mV | at most 2.0 | 0.663 | 0.342 | 0.966 |
+| Supply power, mW | at most 1.2 | 0.842 | | |
+| Errors with the fast clock | 0 | 0 | 0 | 0 |
+| Preamplifier gain, dB | at least 14 | 17.48 | 17.42 | 16.56 |
+| Preamplifier bandwidth, MHz | at least 400 | 521 | 508 | 561 |
+| Regeneration ratio of the load | at most 0.9 | 0.591 | 0.605 | 0.539 |
+| Hysteresis, mV | at most 0.5 | 0 | 0 | 0 |
+| Trim range, mV | at least 25 | 30.4 | 27.2 | 33.8 |
+| Input-referred noise, uV rms (estimate from .noise, no limit) | | 213 | 191 | 248 |
+
+The offsets are read with a threshold search of 0.05 mV resolution, so they come
+in steps of 0.05 mV. The yield of the model is not measured yet. The crossings of
+process and temperature that the locked corners do not pair are in the
+[Design review](doc/design_review.rst), case C1, and the sweep of the ripple
+edge behind the supply row is in [Ripple sweep of the supply bench](doc/ripple-sweep.md).
 
 ## Ports
 
