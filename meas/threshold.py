@@ -97,15 +97,8 @@ def _threshold_from(inputs, decisions, band, input_step, min_side):
     return float((middles[0] + middles[-1]) / 2)
 
 
-def find_threshold(time, clock, q, inp, inn=None, vdd=1.8, q_delay=None, polarity=1,
-                   band=None, input_step=None, t_start=None, t_stop=None, min_side=3):
-    """Differential input (inp - inn) at which the decisions change sign.
-
-    A decision is taken at every falling clock edge at vdd/2: the input is read at the
-    edge and q at q_delay after it. polarity=-1 serves an output that is high when the
-    input is low. band is the widest input span over which the decisions may change
-    sign more than once (default three input steps).
-    """
+def _edge_decisions(time, clock, q, inp, inn, vdd, q_delay, polarity, t_start, t_stop):
+    """Differential input at each sampling edge and the decision that edge made."""
     if polarity not in (1, -1):
         raise ThresholdError(f"polarity must be 1 or -1, not {polarity!r}")
     signals = [clock, q, inp] + ([] if inn is None else [inn])
@@ -118,6 +111,20 @@ def find_threshold(time, clock, q, inp, inn=None, vdd=1.8, q_delay=None, polarit
     if polarity < 0:
         decisions = ~decisions
     inputs = np.interp(edges[keep], time, differential)
+    return inputs, decisions
+
+
+def find_threshold(time, clock, q, inp, inn=None, vdd=1.8, q_delay=None, polarity=1,
+                   band=None, input_step=None, t_start=None, t_stop=None, min_side=3):
+    """Differential input (inp - inn) at which the decisions change sign.
+
+    A decision is taken at every falling clock edge at vdd/2: the input is read at the
+    edge and q at q_delay after it. polarity=-1 serves an output that is high when the
+    input is low. band is the widest input span over which the decisions may change
+    sign more than once (default three input steps).
+    """
+    inputs, decisions = _edge_decisions(time, clock, q, inp, inn, vdd, q_delay, polarity,
+                                        t_start, t_stop)
     return _threshold_from(inputs, decisions, band, input_step, min_side)
 
 
@@ -129,18 +136,8 @@ def phase_thresholds(time, clock, q, inp, inn=None, phases=4, vdd=1.8, q_delay=N
     """
     if phases < 1:
         raise ThresholdError(f"phases must be at least 1, not {phases!r}")
-    if polarity not in (1, -1):
-        raise ThresholdError(f"polarity must be 1 or -1, not {polarity!r}")
-    signals = [clock, q, inp] + ([] if inn is None else [inn])
-    time, arrays = _check_arrays(time, *signals)
-    clock, q, inp = arrays[:3]
-    differential = inp - arrays[3] if inn is not None else inp
-
-    edges, period = sampling_edges(time, clock, vdd, t_start, t_stop)
-    decisions, keep = _decisions(time, q, vdd, edges, period, q_delay)
-    if polarity < 0:
-        decisions = ~decisions
-    inputs = np.interp(edges[keep], time, differential)
+    inputs, decisions = _edge_decisions(time, clock, q, inp, inn, vdd, q_delay, polarity,
+                                        t_start, t_stop)
 
     results = []
     for phase in range(phases):
