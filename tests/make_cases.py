@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Writes the raw files of tests/cases/ used by the measurement tests. Run from anywhere:
-python3 tests/cases/make_cases.py. The files are generated, so edit this script, not them."""
+"""Writes the ngspice raw files that the measurement tests read. The tests call
+write_cases() once a session into a temporary folder, so no waveform is committed;
+python3 tests/make_cases.py FOLDER writes them by hand for a look."""
 
 import os
+import sys
 
 import numpy as np
 
-HERE = os.path.dirname(os.path.abspath(__file__))
 VDD = 1.8
 PERIOD = 2.5e-9
 EDGE = 50e-12
@@ -24,7 +25,7 @@ EDGES = 60
 def write_raw(path, vectors, binary=True):
     names = list(vectors)
     values = np.column_stack([np.asarray(vectors[name], dtype=float) for name in names])
-    lines = ["Title: measurement test case written by tests/cases/make_cases.py",
+    lines = ["Title: measurement test case written by tests/make_cases.py",
              "Plotname: Transient Analysis",
              "Flags: real",
              f"No. Variables: {len(names)}",
@@ -98,41 +99,41 @@ def ramp_case(edge_inputs, decisions, delays=None, count=EDGES):
     }
 
 
-def main():
+def write_cases(folder):
     edges = falling_edges(EDGES)
     inputs = RAMP_START + RAMP_STEP * np.arange(EDGES)
     decisions = inputs > THRESHOLD
 
     # known threshold, binary and ASCII
     rising = ramp_case(inputs, decisions)
-    write_raw(os.path.join(HERE, "ramp_up.raw"), rising)
-    write_raw(os.path.join(HERE, "ramp_up_ascii.raw"), rising, binary=False)
+    write_raw(os.path.join(folder, "ramp_up.raw"), rising)
+    write_raw(os.path.join(folder, "ramp_up_ascii.raw"), rising, binary=False)
 
     # falling ramp through the same threshold
     falling_inputs = inputs[::-1]
-    write_raw(os.path.join(HERE, "ramp_down.raw"), ramp_case(falling_inputs, falling_inputs > THRESHOLD))
+    write_raw(os.path.join(folder, "ramp_down.raw"), ramp_case(falling_inputs, falling_inputs > THRESHOLD))
 
     # one wrong decision 4 mV away from the threshold
     noisy = decisions.copy()
     noisy[np.argmin(np.abs(inputs - (THRESHOLD - 4e-3)))] = True
-    write_raw(os.path.join(HERE, "ramp_far_flip.raw"), ramp_case(inputs, noisy))
+    write_raw(os.path.join(folder, "ramp_far_flip.raw"), ramp_case(inputs, noisy))
 
     # two decisions flipped next to the threshold, inside the default band
     near = decisions.copy()
     crossing = int(np.argmax(decisions))
     near[crossing - 1] = True
     near[crossing] = False
-    write_raw(os.path.join(HERE, "ramp_near_flip.raw"), ramp_case(inputs, near))
+    write_raw(os.path.join(folder, "ramp_near_flip.raw"), ramp_case(inputs, near))
 
     # truncated binary file: header and half the data
-    with open(os.path.join(HERE, "ramp_up.raw"), "rb") as handle:
+    with open(os.path.join(folder, "ramp_up.raw"), "rb") as handle:
         data = handle.read()
     header_end = data.index(b"Binary:\n") + len(b"Binary:\n")
-    with open(os.path.join(HERE, "truncated.raw"), "wb") as handle:
+    with open(os.path.join(folder, "truncated.raw"), "wb") as handle:
         handle.write(data[:header_end + (len(data) - header_end) // 2])
 
     # header that is not an ngspice header
-    with open(os.path.join(HERE, "garbled.raw"), "wb") as handle:
+    with open(os.path.join(folder, "garbled.raw"), "wb") as handle:
         handle.write(b"Title: garbled\nNo. Variables: two\nVariables:\n\t0\ttime\ttime\nBinary:\n")
         handle.write(bytes(range(256)))
 
@@ -144,7 +145,7 @@ def main():
         count = 4 * 45
         phase_inputs = 1.05e-3 + RAMP_STEP / 8 * np.arange(count)
         offsets = np.array(shifts)[np.arange(count) % 4]
-        write_raw(os.path.join(HERE, f"{name}.raw"),
+        write_raw(os.path.join(folder, f"{name}.raw"),
                   ramp_case(phase_inputs, phase_inputs > THRESHOLD + offsets, count=count))
 
     # delay: q toggles at every edge, one edge slower than the rest, early and late in the run
@@ -153,10 +154,13 @@ def main():
         delays = np.full(EDGES, 0.6e-9)
         delays[slow] = 0.9e-9
         delays[slow + 2] = 0.75e-9
-        write_raw(os.path.join(HERE, f"{name}.raw"), ramp_case(inputs, toggles, delays=delays))
+        write_raw(os.path.join(folder, f"{name}.raw"), ramp_case(inputs, toggles, delays=delays))
 
-    print(f"wrote test cases to {HERE}; sampling edges from {edges[0]:.3e} s")
 
 
 if __name__ == "__main__":
-    main()
+    if len(sys.argv) != 2:
+        sys.exit("usage: make_cases.py FOLDER")
+    os.makedirs(sys.argv[1], exist_ok=True)
+    write_cases(sys.argv[1])
+    print(f"wrote test cases to {sys.argv[1]}")
