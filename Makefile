@@ -7,7 +7,7 @@ BLOCKS = bias inswitch preamp trimdac clksel strongarm srlatch
 NETLISTS = $(BLOCKS:%=build/xschem/%.spice)
 SCHEMATICS = $(BLOCKS:%=xschem/%.sch)
 
-.PHONY: all netlists schematics cosim test signoff check demo clean ripple-sweep
+.PHONY: all netlists schematics cosim test signoff check demo clean ripple-sweep crossings
 .PRECIOUS: xschem/%.sch xschem/%.sym
 
 all: netlists cosim
@@ -74,3 +74,14 @@ ripple-sweep: all
 	signoff sim signoff/slicer.toml supply --corner $(CORNER) --samples 0 -j $(JOBS) \
 	  --out build/sweep/fine_$(CORNER) --at ripple_lead=$(RIPPLE_LEADS_FINE) \
 	  > build/sweep/fine_$(CORNER).txt; status=$$?; cat build/sweep/fine_$(CORNER).txt; exit $$status
+
+# Each block's shortest bench at the crossings of the specification's ranges that the
+# locked corners do not pair (crossings/slicer.toml), without mismatch (long; not in CI).
+CROSSINGS ?= ss_hot ff_cold ff_hot_low_vdd ss_cold_low_rc ff_hot_high_rc sf fs
+CROSSING_BENCHES ?= inswitch preamp_ac preamp_dc trim decision
+crossings: all
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do \
+	  signoff sim crossings/slicer.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
+	    --out build/crossings/$$corner > build/crossings/$$corner.txt 2>&1 || status=1; \
+	  cat build/crossings/$$corner.txt; done; exit $$status

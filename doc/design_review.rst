@@ -4,8 +4,9 @@ Design review
 The plan of the slicer was reviewed before any circuit was drawn, and reviewed
 again later by reading the plan against the specification. The table keeps each
 finding with its failing case, its severity, the fix that went into the design and
-the run that covers it. A run marked *later* does not exist yet and stands in the
-pending list of the sign-off configuration.
+the run that covers it. A run marked *later* does not exist yet. Where it belongs to
+a part not built yet (the model, the logic bench, the flow), that part's rows stand in
+the pending list of the sign-off configuration.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +26,8 @@ pending list of the sign-off configuration.
        6.5) and k = 0.72 give about 17 dB at tt with T = 0.67.
      - preamp_ac at every corner prints gain_db and regen_ratio, with the gm and
        gds of the pair and both loads and the gain computed from them beside it.
-       The crossing ff 1.62 V 85 C is *later*.
+       At the crossing ff 1.62 V 85 C, preamp_ac gives 16.38 dB (make crossings,
+       schematic, no mismatch; see Crossings of the specification's ranges).
    * - R2
      - Loads sized for a 2.5 mV share of offset put about 140 fF on each output,
        and the bandwidth fell to about 200 MHz.
@@ -106,8 +108,9 @@ pending list of the sign-off configuration.
        27.43 mV and max_step 0.882 mV, and calibrate on six seeds gives a worst
        residual of 0.4996 mV at ss 1.62 V 85 C and 0.4004 mV at ff 1.98 V -20 C
        (signoff sim at the corners ss_cold and ff_hot with --at temp=85 or
-       temp=-20, the trim runs without mismatch). The crossing ff 1.62 V 85 C is
-       *later*.
+       temp=-20, the trim runs without mismatch). At ff 1.62 V 85 C, trim gives
+       range 32.99 mV and max_step 1.060 mV (make crossings), and calibrate on
+       six seeds gives a worst residual of 0.4996 mV.
    * - C2
      - The supply bench tried one ripple alignment, 0.5 ns before the StrongARM
        decides at ss_cold, after most of a fast disturbance has decayed.

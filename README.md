@@ -55,9 +55,18 @@ and ended SIGNOFF OPEN with the same 12 of 18 items passed.
 
 The offsets are read with a threshold search of 0.05 mV resolution, so they come
 in steps of 0.05 mV. The yield of the model is not measured yet. The crossings of
-process and temperature that the locked corners do not pair are in the
-[Design review](doc/design_review.rst), case C1, and the sweep of the ripple
-edge behind the supply row is in [Ripple sweep of the supply bench](doc/ripple-sweep.md).
+process, supply, temperature and passives that the locked corners do not pair are in
+[Crossings of the specification's ranges](doc/crossings.md) (`make crossings`), the
+review's cases in the [Design review](doc/design_review.rst), and the sweep of the
+ripple edge behind the supply row in
+[Ripple sweep of the supply bench](doc/ripple-sweep.md).
+
+## Not built yet
+
+The real-number model and its yield run, the logic's self-checking bench and Icarus
+reset test, the OpenROAD flow of the logic, the layout of the preamp, StrongARM and
+latch (so no figure is from an extracted layout), the planted faults and the
+datasheet. The rows and cells that these leave open stand in signoff/pending.
 
 ## Ports
 
@@ -87,6 +96,10 @@ every configuration in signoff/ and print the open items:
 
     make check
 
+Two longer runs are make targets outside CI, with their results recorded in doc/:
+`make ripple-sweep CORNER=tt` sweeps the supply ripple's edge over a clock period,
+and `make crossings` runs each block's shortest bench at the crossing corners.
+
 `.ci/run` installs what the project uses and then runs `make check`. CI's wall
 time is given with the results above.
 
@@ -108,5 +121,6 @@ signoff/pending the verdict is SIGNOFF OPEN, and the slicer is not signed off.
 | benches/ | ngspice decks and their Python post scripts |
 | meas/ | Measurement code: waveform reader, threshold finder, delay, deck parameters |
 | signoff/ | Sign-off configuration, the locked limits copy and the pending list |
-| tests/ | Python tests and their cases |
+| crossings/ | The sign-off configuration with the crossing corners added, for `make crossings` |
+| tests/ | Python tests, and make_cases.py, which writes their waveform cases at test time |
 | doc/ | Design review, design notes and attempts |

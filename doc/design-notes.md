@@ -86,3 +86,12 @@ reading both crossings.
 A hysteresis of a few microvolts printed in mV reads like a figure missing its
 prefix. The preamp_dc bench rounds it to 10 uV, a fifth of its step, and prints
 both crossings in full beside it.
+
+## Decision bench common mode chosen by supply alone
+
+The decision bench picks its input common mode from the supply (0.83 V below 1.7 V,
+1.49 V above 1.9 V), which fits only the locked corners. At the crossing ff 1.62 V
+85 C the preamp's output sits at 1.10 V, not 0.83 V, and the bench gave 0.506 ns for
+the decision path against 0.566 ns at the right common mode. The crossing corners now
+set the bench's icm parameter to the preamp's output common mode of the same corner,
+read off preamp_ac.
