@@ -6,7 +6,11 @@ again later by reading the plan against the specification. The table keeps each
 finding with its failing case, its severity, the fix that went into the design and
 the run that covers it. A run marked *later* does not exist yet. Where it belongs to
 a part not built yet (the model, the logic bench, the flow), that part's rows stand in
-the pending list of the sign-off configuration.
+the pending list of the sign-off configuration. The figures of the failing cases and
+fixes are the review's own calculations on the plan, not simulations. Every figure in
+the last column is from a simulation of the schematic with estimated wire loads, run
+on 2026-12-25 by the command that the entry names; none is from the model or an
+extracted layout.
 
 .. list-table::
    :header-rows: 1

@@ -32,9 +32,10 @@ failed are the rows of the model, the logic bench and the logic's flow, which ar
 not built yet and stand in signoff/pending.
 
 In CI (`.ci/run` on a clean clone with an empty HOME, on a machine of 8 cores,
-2026-12-25) the test command `make check` took 1171 s of wall time, as .ci/run
-prints it, after the installs; the sign-off run of the benches took 1169 s of it
-and ended SIGNOFF OPEN with the same 12 of 18 items passed.
+2026-12-25) the test command `make check` took 1392 s of wall time, as .ci/run
+prints it, after the installs. The sign-off run of the benches took 1388 s of it
+and ended SIGNOFF OPEN with the same 12 of 18 items passed and the same worst
+figures.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
