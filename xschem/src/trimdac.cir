@@ -22,37 +22,37 @@ Mincal calb cal vss vss nfet_01v8 W=0.42 L=0.15
 * would put several steps of error on the 31/32 carry.
 
 * bit 0, 1 unit
-Mu0[1] src0 vbn_trim vss vss nfet_01v8 W=2 L=20 ; unit, 40 um2 for a 0.5% current match
+Mu0[1] src0 vbn_trim vss vss nfet_01v8 W=2 L=20 ; unit, 40 um2 for about 0.65% current match
 Mcas0 cas0 vcas src0 vss nfet_01v8_lvt W=0.42 L=0.5 nf=1 ; cascode, a 0.42 um finger a unit
 Msp0 outp code0 cas0 vss nfet_01v8_lvt W=0.42 L=0.15 ; to outp when the bit is 1
 Msn0 outn codeb0 cas0 vss nfet_01v8_lvt W=0.42 L=0.15 ; to outn when the bit is 0
 
 * bit 1, 2 units
-Mu1[2] src1 vbn_trim vss vss nfet_01v8 W=2 L=20 ; unit, 40 um2 for a 0.5% current match
+Mu1[2] src1 vbn_trim vss vss nfet_01v8 W=2 L=20 ; unit, 40 um2 for about 0.65% current match
 Mcas1 cas1 vcas src1 vss nfet_01v8_lvt W=0.84 L=0.5 nf=2 ; cascode, a 0.42 um finger a unit
 Msp1 outp code1 cas1 vss nfet_01v8_lvt W=0.42 L=0.15 ; to outp when the bit is 1
 Msn1 outn codeb1 cas1 vss nfet_01v8_lvt W=0.42 L=0.15 ; to outn when the bit is 0
 
 * bit 2, 4 units
-Mu2[4] src2 vbn_trim vss vss nfet_01v8 W=2 L=20 ; unit, 40 um2 for a 0.5% current match
+Mu2[4] src2 vbn_trim vss vss nfet_01v8 W=2 L=20 ; unit, 40 um2 for about 0.65% current match
 Mcas2 cas2 vcas src2 vss nfet_01v8_lvt W=1.68 L=0.5 nf=4 ; cascode, a 0.42 um finger a unit
 Msp2 outp code2 cas2 vss nfet_01v8_lvt W=0.42 L=0.15 ; to outp when the bit is 1
 Msn2 outn codeb2 cas2 vss nfet_01v8_lvt W=0.42 L=0.15 ; to outn when the bit is 0
 
 * bit 3, 8 units
-Mu3[8] src3 vbn_trim vss vss nfet_01v8 W=2 L=20 ; unit, 40 um2 for a 0.5% current match
+Mu3[8] src3 vbn_trim vss vss nfet_01v8 W=2 L=20 ; unit, 40 um2 for about 0.65% current match
 Mcas3 cas3 vcas src3 vss nfet_01v8_lvt W=3.36 L=0.5 nf=8 ; cascode, a 0.42 um finger a unit
 Msp3 outp code3 cas3 vss nfet_01v8_lvt W=0.84 L=0.15 ; to outp when the bit is 1
 Msn3 outn codeb3 cas3 vss nfet_01v8_lvt W=0.84 L=0.15 ; to outn when the bit is 0
 
 * bit 4, 16 units
-Mu4[16] src4 vbn_trim vss vss nfet_01v8 W=2 L=20 ; unit, 40 um2 for a 0.5% current match
+Mu4[16] src4 vbn_trim vss vss nfet_01v8 W=2 L=20 ; unit, 40 um2 for about 0.65% current match
 Mcas4 cas4 vcas src4 vss nfet_01v8_lvt W=6.72 L=0.5 nf=16 ; cascode, a 0.42 um finger a unit
 Msp4 outp code4 cas4 vss nfet_01v8_lvt W=1.68 L=0.15 nf=2 ; to outp when the bit is 1
 Msn4 outn codeb4 cas4 vss nfet_01v8_lvt W=1.68 L=0.15 nf=2 ; to outn when the bit is 0
 
 * bit 5, 32 units
-Mu5[32] src5 vbn_trim vss vss nfet_01v8 W=2 L=20 ; unit, 40 um2 for a 0.5% current match
+Mu5[32] src5 vbn_trim vss vss nfet_01v8 W=2 L=20 ; unit, 40 um2 for about 0.65% current match
 Mcas5 cas5 vcas src5 vss nfet_01v8_lvt W=13.44 L=0.5 nf=32 ; cascode, a 0.42 um finger a unit
 Msp5 outp code5 cas5 vss nfet_01v8_lvt W=3.36 L=0.15 nf=4 ; to outp when the bit is 1
 Msn5 outn codeb5 cas5 vss nfet_01v8_lvt W=3.36 L=0.15 nf=4 ; to outn when the bit is 0
