@@ -5,17 +5,18 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 BLOCKS = bias inswitch preamp trimdac clksel strongarm srlatch
 NETLISTS = $(BLOCKS:%=build/xschem/%.spice)
-SCHEMATICS = $(BLOCKS:%=xschem/%.sch)
+DRAWN = preamp strongarm srlatch
+LAYOUTS = $(DRAWN:%=build/layout/%.gds)
+MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlists schematics cosim test signoff check demo clean ripple-sweep crossings
-.PRECIOUS: xschem/%.sch xschem/%.sym
+.PHONY: all netlists schematics layout layout-png cosim test signoff check demo clean ripple-sweep crossings
 
 all: netlists cosim
 
-# leaf schematics
-schematics: $(SCHEMATICS)
+# The trim DAC's unit arrays are typed out by schgen.py; every other leaf is drawn.
+schematics: xschem/trimdac.sch
 
-xschem/%.sch xschem/%.sym: xschem/src/%.cir xschem/schgen.py
+xschem/trimdac.sch xschem/trimdac.sym &: xschem/src/trimdac.cir xschem/schgen.py
 	$(PYTHON) xschem/schgen.py $< xschem
 
 netlists: $(NETLISTS)
@@ -28,6 +29,20 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(CURDIR)/build/xschem $*.sch > $(CURDIR)/build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+# drawn cells, each one Magic Tcl script run in build/layout
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< \
+	  < /dev/null > $*.log 2>&1
+	@test -s $@ || { cat build/layout/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
+
+# pictures of the drawn cells for the docs (committed)
+PYTHON_EXE ?= python3
+layout-png: $(LAYOUTS)
+	$(PYTHON_EXE) doc/plots/layout_png.py $(DRAWN)
 
 # calibration logic for d_cosim
 cosim: build/cosim/slicer_cal.vvp

@@ -1,25 +1,8 @@
 * trim: trim DAC reach and step referred to the preamp input
+.include frontend.inc
 
-* supply
-vsup vsup 0 {vdd}
-rsup vsup vdd 2
-vgnd vss 0 0
-iibias vdd ibias 20u
-
-* inputs from 50 ohm, common mode 1.0 V
+* differential input
 vdif vdif_src 0 0
-binp inp_src 0 v = 1.0 + v(vdif_src)/2
-binn inn_src 0 v = 1.0 - v(vdif_src)/2
-rinp inp_src inp 50
-rinn inn_src inn 50
-vvcm vcm_src 0 1.0
-rvcm vcm_src vcm 50
-
-* cal low, StrongARM clock held high (reset)
-vcal cal_src 0 0
-rcal cal_src cal 50
-bhigh high_src 0 v = v(vdd)
-rclk high_src clk 50
 
 * code bits, 1 or 0 on the bit sources
 vbit0 bit0 0 0
@@ -40,13 +23,6 @@ rc2 c2_src code2 50
 rc3 c3_src code3 50
 rc4 c4_src code4 50
 rc5 c5_src code5 50
-
-* front end with the StrongARM as its load
-xbias vdd vss ibias vbn vbn_trim vcas bias
-xsw vdd vss cal inp inn vcm pp pn inswitch
-xpre vdd vss pp pn vbn outp outn preamp
-xtrim vdd vss cal code0 code1 code2 code3 code4 code5 vbn_trim vcas outp outn trimdac
-xsa vdd vss clk outp outn sb rb strongarm
 
 .control
 set num_threads=1

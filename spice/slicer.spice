@@ -20,4 +20,13 @@ xclk vdd vss cal clk_cal clk_data clk_sa clksel
 xsa vdd vss clk_sa outp outn sb rb strongarm
 xlat vdd vss sb rb q qb srlatch
 
+* Wires between the blocks lie in no layout, so they keep an estimated load.
+cwoutp outp vss 5f
+cwoutn outn vss 5f
+cwclk clk_sa vss 4f
+cwsb sb vss 1f
+cwrb rb vss 1f
+cwq q vss 2f
+cwqb qb vss 2f
+
 .ends slicer

@@ -1,7 +1,10 @@
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+sys.path.insert(0, ROOT)
+sys.path.insert(0, CASES)
 
 import pytest
 
@@ -9,8 +12,7 @@ import make_cases
 
 
 @pytest.fixture(scope="session")
-def case(tmp_path_factory):
-    """Path of a waveform case by name: make_cases writes them all once a session."""
-    folder = tmp_path_factory.mktemp("cases")
-    make_cases.write_cases(str(folder))
-    return lambda name: str(folder / name)
+def case():
+    """Path of a waveform case by name, written afresh into tests/cases once a session."""
+    make_cases.write_cases(CASES)
+    return lambda name: os.path.join(CASES, name)

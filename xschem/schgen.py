@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Type out an xschem leaf schematic and its symbol from a short device list.
-
-The device list (xschem/src/BLOCK.cir) reads like a SPICE subcircuit, one device a
-line, with the reason for its size after a semicolon, and NAME[n] for n repeated
-devices. Every terminal gets a net
-label, so the schematic connects by name, and the reason is placed as text beside
-the device.
-"""
+"""Types out the trim DAC schematic and symbol from its device list."""
 import re
 import sys
 from pathlib import Path

@@ -1,11 +1,4 @@
-"""Plots the ripple sweep of the supply bench: threshold shift at the worst sampling
-phase against the lead of the ripple edge on the sampling edge, at each corner.
-
-Reads the printed lines of `make ripple-sweep CORNER=...` (build/sweep/ripple_*.txt)
-and of the finer sweep near the sampling edge (build/sweep/fine_*.txt), and writes
-doc/plots/ripple_sweep.png. Run from the project's root with a Python that has
-matplotlib:  python doc/plots/ripple_sweep.py
-"""
+"""Threshold shift against ripple lead, from the ripple sweep's printed lines."""
 import glob
 import re
 import sys

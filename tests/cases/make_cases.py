@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the ngspice raw files that the measurement tests read. The tests call
-write_cases() once a session into a temporary folder, so no waveform is committed;
-python3 tests/make_cases.py FOLDER writes them by hand for a look."""
+"""Waveform cases of the measurement tests, written at test time."""
 
 import os
 import sys
@@ -25,7 +23,7 @@ EDGES = 60
 def write_raw(path, vectors, binary=True):
     names = list(vectors)
     values = np.column_stack([np.asarray(vectors[name], dtype=float) for name in names])
-    lines = ["Title: measurement test case written by tests/make_cases.py",
+    lines = ["Title: measurement test case written by tests/cases/make_cases.py",
              "Plotname: Transient Analysis",
              "Flags: real",
              f"No. Variables: {len(names)}",
@@ -159,8 +157,6 @@ def write_cases(folder):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: make_cases.py FOLDER")
-    os.makedirs(sys.argv[1], exist_ok=True)
-    write_cases(sys.argv[1])
-    print(f"wrote test cases to {sys.argv[1]}")
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.path.dirname(os.path.abspath(__file__))
+    write_cases(folder)
+    print(f"wrote test cases to {folder}")
