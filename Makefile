@@ -11,7 +11,7 @@ MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .PHONY: all netlists schematics layout layout-png cosim test signoff check demo clean ripple-sweep crossings
 
-all: netlists cosim
+all: netlists layout cosim
 
 # The trim DAC's unit arrays are typed out by schgen.py; every other leaf is drawn.
 schematics: xschem/trimdac.sch
