@@ -34,6 +34,14 @@ xff clk_cal q vss vss vdd vdd qff sky130_fd_sc_hd__dfxtp_1
 xlq q vss vss vdd vdd qlogic sky130_fd_sc_hd__inv_1
 xlqb qb vss vss vdd vdd qblogic sky130_fd_sc_hd__inv_1
 
+* Wires between the blocks lie in no layout, so they keep an estimated load, the
+* same as in the analog top.
+cwclk clk vss 4f
+cwsb sb vss 1f
+cwrb rb vss 1f
+cwq q vss 2f
+cwqb qb vss 2f
+
 .control
 set num_threads=1
 save clk_data clk sb rb q qb vsup
