@@ -1,8 +1,8 @@
 * decision path: clock select, StrongARM and SR latch
 
-* The input common mode follows the preamplifier output at each corner (0.83 V
-* at ss_cold, 1.15 V at tt, 1.49 V at ff_hot) and is chosen from the supply.
-.param icm = {vdd < 1.7 ? 0.83 : vdd > 1.9 ? 1.49 : 1.15}
+* The input common mode follows the preamplifier output at each corner (0.77 V
+* at ss_cold, 1.09 V at tt, 1.41 V at ff_hot) and is chosen from the supply.
+.param icm = {vdd < 1.7 ? 0.77 : vdd > 1.9 ? 1.41 : 1.09}
 .param vdiff = 25m
 
 * supply

@@ -77,9 +77,9 @@ C {opin.sym} 240 60 3 0 {name=p4 lab=vbn}
 C {opin.sym} 360 180 0 1 {name=p5 lab=vbn_trim}
 C {opin.sym} 640 40 0 0 {name=p6 lab=vcas}
 C {lab_wire.sym} 330 40 0 0 {name=l1 lab=pgate}
-C {sky130_fd_pr/nfet_01v8.sym} 80 200 0 0 {name=Mdio W=6 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 80 200 0 0 {name=Mdio W=4.8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p69.sym} 170 100 3 0 {name=Rflt model=res_high_po_0p69 spiceprefix=X mult=1 L=20}
-C {sky130_fd_pr/nfet_01v8.sym} 260 200 0 0 {name=Mcopy W=6 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 200 0 0 {name=Mcopy W=5.4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -20 0 1 {name=Mpdio W=40 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -20 0 0 {name=Mpout W=39.4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p69.sym} 480 100 0 1 {name=Rcas model=res_high_po_0p69 spiceprefix=X mult=1 L=20}
@@ -87,12 +87,12 @@ C {sky130_fd_pr/nfet_01v8.sym} 460 240 0 0 {name=Mtdio[21:0] W=2 L=20 nf=1 mult=
 C {capa.sym} 200 200 0 0 {name=Cwbn m=1 value=5f}
 C {capa.sym} 400 230 0 0 {name=Cwtrim m=1 value=5f}
 C {capa.sym} 560 70 0 0 {name=Cwcas m=1 value=5f}
-T {20 uA, same 6 um fingers
-as the tail} -80 240 0 0 0.2 0.2 {layer=8}
+T {20 uA at 4.8 um, so the tail's
+90 um carry about 370 uA} -80 240 0 0 0.2 0.2 {layer=8}
 T {about 10 kohm,
 filters the tail gate} 110 40 0 0 0.2 0.2 {layer=8}
-T {1:1 copy of ibias,
-L of its diode} 200 320 0 0 0.2 0.2 {layer=8}
+T {22.5 uA, Iu follows the
+pair's gm, L of its diode} 200 320 0 0 0.2 0.2 {layer=8}
 T {long for a low
 output conductance} 160 -50 0 0 0.2 0.2 {layer=8}
 T {1.5% short of the diode, sets
@@ -100,5 +100,5 @@ Iu between reach and step} 520 -60 0 0 0.2 0.2 {layer=8}
 T {about 10 kohm,
 0.2 V of cascode lift} 530 110 0 0 0.2 0.2 {layer=8}
 T {22 units of the trim DAC's own device,
-Iu of about ibias/22 at every corner} 380 320 0 0 0.2 0.2 {layer=8}
+Iu of about 1 uA at every corner} 380 320 0 0 0.2 0.2 {layer=8}
 T {estimated wire loads} 640 60 0 0 0.2 0.2 {layer=8}
