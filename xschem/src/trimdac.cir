@@ -42,20 +42,20 @@ Msn2 outn codeb2 cas2 vss nfet_01v8_lvt W=0.42 L=0.15 ; to outn when the bit is 
 * bit 3, 8 units
 Mu3[8] src3 vbn_trim vss vss nfet_01v8 W=2 L=20 ; unit, 40 um2 for about 0.65% current match
 Mcas3 cas3 vcas src3 vss nfet_01v8_lvt W=3.36 L=0.5 nf=8 ; cascode, a 0.42 um finger a unit
-Msp3 outp code3 cas3 vss nfet_01v8_lvt W=0.84 L=0.15 ; to outp when the bit is 1
-Msn3 outn codeb3 cas3 vss nfet_01v8_lvt W=0.84 L=0.15 ; to outn when the bit is 0
+Msp3 outp code3 cas3 vss nfet_01v8_lvt W=0.42 L=0.15 ; to outp when the bit is 1
+Msn3 outn codeb3 cas3 vss nfet_01v8_lvt W=0.42 L=0.15 ; to outn when the bit is 0
 
 * bit 4, 16 units
 Mu4[16] src4 vbn_trim vss vss nfet_01v8 W=2 L=20 ; unit, 40 um2 for about 0.65% current match
 Mcas4 cas4 vcas src4 vss nfet_01v8_lvt W=6.72 L=0.5 nf=16 ; cascode, a 0.42 um finger a unit
-Msp4 outp code4 cas4 vss nfet_01v8_lvt W=1.68 L=0.15 nf=2 ; to outp when the bit is 1
-Msn4 outn codeb4 cas4 vss nfet_01v8_lvt W=1.68 L=0.15 nf=2 ; to outn when the bit is 0
+Msp4 outp code4 cas4 vss nfet_01v8_lvt W=0.42 L=0.15 ; to outp when the bit is 1
+Msn4 outn codeb4 cas4 vss nfet_01v8_lvt W=0.42 L=0.15 ; to outn when the bit is 0
 
 * bit 5, 32 units
 Mu5[32] src5 vbn_trim vss vss nfet_01v8 W=2 L=20 ; unit, 40 um2 for about 0.65% current match
 Mcas5 cas5 vcas src5 vss nfet_01v8_lvt W=13.44 L=0.5 nf=32 ; cascode, a 0.42 um finger a unit
-Msp5 outp code5 cas5 vss nfet_01v8_lvt W=3.36 L=0.15 nf=4 ; to outp when the bit is 1
-Msn5 outn codeb5 cas5 vss nfet_01v8_lvt W=3.36 L=0.15 nf=4 ; to outn when the bit is 0
+Msp5 outp code5 cas5 vss nfet_01v8_lvt W=0.42 L=0.15 ; to outp when the bit is 1, narrow since its drain loads outp
+Msn5 outn codeb5 cas5 vss nfet_01v8_lvt W=0.42 L=0.15 ; to outn when the bit is 0, narrow since its drain loads outn
 
 * fixed unit on outn, so that code 32 is balanced
 Muf srcf vbn_trim vss vss nfet_01v8 W=2 L=20 ; unit
