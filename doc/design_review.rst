@@ -7,10 +7,12 @@ finding with its failing case, its severity, the fix that went into the design a
 the run that covers it. A run marked *later* does not exist yet. Where it belongs to
 a part not built yet (the model, the logic bench, the flow), that part's rows stand in
 the pending list of the sign-off configuration. The figures of the failing cases and
-fixes are the review's own calculations on the plan, not simulations. Every figure in
-the last column is from a simulation of the schematic with estimated wire loads, run
-on 2026-12-25 by the command that the entry names; none is from the model or an
-extracted layout.
+fixes are the review's own calculations on the plan, not simulations. The figures in
+the last column were simulated on 2026-12-25 by the command that the entry names. Where
+an entry says the drawn core is extracted, the preamp, StrongARM and SR latch come
+from their layouts and the other blocks from their schematics with estimated wire
+loads. The other figures are from the schematic with estimated wire loads, before the
+core was drawn. None is from the model.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +50,10 @@ extracted layout.
      - Series PMOS in an n-well tied to its input side, on-resistance at most
        600 ohm, input pole at least 1.5 GHz.
      - preamp_ac prints input_pole_ghz at every corner, and the inswitch bench
-       prints ron_ohm. The run with the other well connection is *later*.
+       prints ron_ohm. With the series PMOS wells moved to vdd (the inswitch
+       netlist edited in a copy of the project, preamp_ac at ss_cold with the
+       drawn core extracted) the input pole fell from 2.66 to 2.16 GHz and the
+       bandwidth from 468 to 456 MHz.
    * - R4
      - The residual did not close at the hot corners. The step grew to 1.2 mV at
        ff_hot, and a narrow trim unit had 11% current sigma, so a draw at the code
@@ -57,8 +62,12 @@ extracted layout.
      - Trim unit matched to about 1.3% with its own diode and current density, and
        the carry mismatch put into the residual budget.
      - trim prints range_mv, step_mv and max_step_mv across the carries 15/16,
-       31/32 and 47/48 at every corner. calibrate at ff_hot on a seed whose offset
-       lands at the 31/32 carry is *later*.
+       31/32 and 47/48 at every corner. calibrate at ff_hot in the sign-off run
+       (drawn core extracted, default seed) calibrated two of its six samples to
+       code 31, next to the carry, with residuals of 0.0001 and 0.450 mV (raw
+       offsets 1.00 and 0.50 mV). At the crossing ff 1.62 V 85 C, calibrate on six
+       samples (signoff sim crossings/slicer.toml, drawn core extracted) ended two
+       samples at codes 31 and 32, with residuals of 0.100 and 0.400 mV.
    * - R5
      - Clock to output had no margin at ss_cold, where an NMOS StrongARM pair sat
        near threshold on the preamp's low output common mode. The total came to
@@ -136,3 +145,55 @@ extracted layout.
        StrongARM clock high.
      - calibrate and slice, with the rising-edge register. The flow's
        constraints on q are *later*.
+   * - R9
+     - preamp_ac read the operating point and each device's gm and gds by device
+       name, and an extracted netlist renumbers its devices, so every run on the
+       drawn preamp would have ended in an ngspice error and the gain, bandwidth
+       and stability rows would have had no figure.
+     - serious
+     - preamp_ac checks the operating point from the output voltages and the supply
+       current alone. The gm and gds printout moved to a diagnostic bench,
+       preamp_op, run on the schematic only (signoff sim with --schematic). No
+       other bench reads a device parameter.
+     - preamp_ac at every corner in the sign-off run, drawn core extracted: 17.43,
+       17.33 and 16.61 dB and 476, 468 and 508 MHz at tt, ss_cold and ff_hot.
+   * - R10
+     - A trim cell one unit short cannot be the model's circuit fault. The reach
+       falls only from 62 to 60 units, still above 25 mV at ss_cold, and the model
+       takes its weights from the faulted circuit.
+     - serious
+     - Bit 5 drawn with 24 units, which takes the reach to about 21 mV at ss_cold,
+       caught by trim_range.
+     - The fault entry comes with the model, which is not built yet, and stands in
+       the pending list as fault_circuit_model.
+   * - R11
+     - A cross-coupled load as wide as the diode takes T only to about 0.82 to 0.84,
+       so neither the stability nor the hysteresis row catches it, but it leaves G
+       near go alone.
+     - moderate
+     - The fault is aimed at preamp_bandwidth. It is drawn in both the schematic
+       and the layout, so that the extracted preamp carries it.
+     - The fault entry cross_load_as_wide_as_diode of the slicer's configuration.
+       In its check (signoff run --only faults, drawn core extracted) the load gave
+       T of 0.80, 0.82 and 0.73 and a bandwidth of 186, 173 and 246 MHz at tt,
+       ss_cold and ff_hot.
+   * - R12
+     - A majority of three in seven passes a bench that checks only the final
+       code, since with 0.21 mV rms of noise it flips the keep point by about
+       0.07 mV and the code still ends within one.
+     - moderate
+     - The logic bench compares every step's keep or clear with a reference
+       search fed the same decisions, with directed steps of exactly three and
+       four ones.
+     - The logic bench and the fault entry fault_logic come with the logic bench,
+       which is not built yet, and stand in the pending list.
+   * - R13
+     - The CI time rested on two figures that disagreed, and the next steps add
+       about 3900 CPU-s.
+     - moderate
+     - Faults aimed at short rows only. The wall time is measured on a clean clone
+       with nothing else running, and recorded once.
+     - The circuit fault reran only preamp_bandwidth, and the layout fault only
+       the preamp's LVS. The sign-off run of the slicer with the drawn core
+       extracted took 17 minutes on 4 cores (66 CPU-minutes). The CI wall time is
+       given in the README.

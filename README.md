@@ -21,53 +21,80 @@ figure is the residual input offset after calibration, at most 1.5 mV.
 
 ## Results
 
-Every figure below is from one run of `signoff run signoff/slicer.toml` on
-2026-12-25, on the schematic with estimated wire loads: no block is drawn yet, so
-no figure is from an extracted layout. Where a row has mismatch samples the figure
-is the worst over them (six samples for the offsets and calibration clocks, two
-for the supply shift, ten for stability and hysteresis). The corners are tt
-(1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 85 C). The
-verdict of that run was SIGNOFF OPEN: 12 of 18 items passed, and the six that
-failed are the rows of the model, the logic bench and the logic's flow, which are
-not built yet and stand in signoff/pending.
-
-In CI (`.ci/run` on a clean clone with an empty HOME, on a machine of 8 cores,
-2026-12-25) the test command `make check` took 1392 s of wall time, as .ci/run
-prints it, after the installs. The sign-off run of the benches took 1388 s of it
-and ended SIGNOFF OPEN with the same 12 of 18 items passed and the same worst
-figures.
+The preamp, the StrongARM and the SR latch are drawn in Magic, and every figure below
+is from their extracted layouts (capacitance only), with the bias, input switches, trim
+DAC and clock select on their schematics and estimated wire loads between the blocks.
+The figures are from one run of `signoff run signoff/slicer.toml -j 4` on 2026-12-25.
+Where a row has mismatch samples the figure is the worst over them (six samples for
+the offsets and calibration clocks, two for the supply shift, ten for stability and
+hysteresis). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and
+C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The verdict of that run was SIGNOFF
+OPEN: 12 of 18 rows passed, and the six that failed are the rows of the model, the
+logic bench and the logic's flow, which are not built yet and stand in
+signoff/pending. Its table labels every row "met on the schematic", because four of
+the seven blocks in each bench have no layout.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Errors, PRBS7 at 400 Mb/s after calibration | 0 | 0 | 0 | 0 |
-| Residual offset after calibration, mV | at most 1.5 | 0.500 | 0.450 | 0.600 |
-| Raw offset before calibration, mV | at most 25 | 5.00 | 5.50 | 4.50 |
+| Residual offset after calibration, mV | at most 1.5 | 0.500 | 0.350 | 0.450 |
+| Raw offset before calibration, mV | at most 25 | 7.50 | 8.00 | 7.50 |
 | Calibration clocks | at most 64 | 50 | 50 | 50 |
-| Clock to q, ns | at most 1.0 | 0.540 | 0.731 | 0.442 |
-| Threshold shift with supply ripple, mV | at most 2.0 | 0.663 | 0.342 | 0.966 |
-| Supply power, mW | at most 1.2 | 0.842 | | |
+| Clock to q, ns | at most 1.0 | 0.602 | 0.834 | 0.492 |
+| Threshold shift with supply ripple, mV | at most 2.0 | 0.462 | 0.505 | 0.514 |
+| Supply power, mW | at most 1.2 | 1.038 | | |
 | Errors with the fast clock | 0 | 0 | 0 | 0 |
-| Preamplifier gain, dB | at least 14 | 17.48 | 17.42 | 16.56 |
-| Preamplifier bandwidth, MHz | at least 400 | 521 | 508 | 561 |
-| Regeneration ratio of the load | at most 0.9 | 0.591 | 0.605 | 0.539 |
+| Preamplifier gain, dB | at least 14 | 17.43 | 17.33 | 16.61 |
+| Preamplifier bandwidth, MHz | at least 400 | 476 | 468 | 508 |
+| Regeneration ratio of the load | at most 0.9 | 0.582 | 0.593 | 0.534 |
 | Hysteresis, mV | at most 0.5 | 0 | 0 | 0 |
-| Trim range, mV | at least 25 | 30.4 | 27.2 | 33.8 |
-| Input-referred noise, uV rms (estimate from .noise, no limit) | | 213 | 191 | 248 |
+| Trim range, mV | at least 25 | 29.6 | 26.6 | 32.8 |
+| Input-referred noise, uV rms (estimate from .noise, no limit) | | 190 | 172 | 219 |
 
 The offsets are read with a threshold search of 0.05 mV resolution, so they come
-in steps of 0.05 mV. The yield of the model is not measured yet. The crossings of
-process, supply, temperature and passives that the locked corners do not pair are in
-[Crossings of the specification's ranges](doc/crossings.md) (`make crossings`), the
-review's cases in the [Design review](doc/design_review.rst), and the sweep of the
-ripple edge behind the supply row in
-[Ripple sweep of the supply bench](doc/ripple-sweep.md).
+in steps of 0.05 mV. The yield of the model is not measured yet. Clock to q splits
+into 0.195 ns of clock select, 0.454 ns of StrongARM and 0.190 ns of latch at
+ss_cold.
+
+Each drawn cell also has a configuration of its own (signoff/preamp.toml,
+signoff/strongarm.toml, signoff/srlatch.toml), which checks DRC in KLayout's deck and
+in Magic's full rules, LVS, and one row on that cell alone with the blocks around it
+on their schematics. Each ended SIGNOFF PASS on 2026-12-25 (`signoff run` on each).
+
+| Cell | Area, um2 | Extracted wiring, fF | Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| preamp | 624.9 | 67.4 | gain, dB | at least 14 | 17.43 | 17.33 | 16.61 |
+| strongarm | 141.1 | 35.3 | clock edge to strobe, ns | at most 0.55 | 0.357 | 0.485 | 0.291 |
+| srlatch | 51.6 | 11.0 | strobe to the later output, ns | at most 0.22 | 0.141 | 0.201 | 0.115 |
+
+The limits of the StrongARM and latch rows split the specification's 1.0 ns of clock
+to q: the clock select takes 0.195 ns at ss_cold, so 0.55 ns for the StrongARM and
+0.22 ns for the latch leave 0.035 ns.
+
+| preamp | strongarm | srlatch |
+|---|---|---|
+| ![preamp layout](doc/plots/layout_preamp.png) | ![StrongARM layout](doc/plots/layout_strongarm.png) | ![SR latch layout](doc/plots/layout_srlatch.png) |
+
+The preamp's input pair is a cross-quad with dummies at the row ends, and its diode
+and cross-coupled loads are interleaved in one row of two-finger units, mirrored about
+the centre, so that each output sees the same neighbours. The StrongARM's input pair
+is ABBA with dummies. `make layout-png` draws these pictures from the built GDS.
+
+The crossings of process, supply, temperature and passives that the locked corners do
+not pair are in [Crossings of the specification's ranges](doc/crossings.md)
+(`make crossings`), the review's cases in the [Design review](doc/design_review.rst),
+the design failures met on the way in the [Design notes](doc/design-notes.md), and the
+sweep of the ripple edge behind the supply row in
+[Ripple sweep of the supply bench](doc/ripple-sweep.md). The ripple sweep was run on
+the schematic before the core was drawn and has not been run again on the extracted
+core.
 
 ## Not built yet
 
 The real-number model and its yield run, the logic's self-checking bench and Icarus
-reset test, the OpenROAD flow of the logic, the layout of the preamp, StrongARM and
-latch (so no figure is from an extracted layout), the planted faults and the
-datasheet. The rows and cells that these leave open stand in signoff/pending.
+reset test, the OpenROAD flow of the logic, the planted faults of the model and the
+logic, and the datasheet. The rows and parts that these leave open stand in
+signoff/pending.
 
 ## Ports
 
@@ -99,7 +126,15 @@ every configuration in signoff/ and print the open items:
 
 Two longer runs are make targets outside CI, with their results recorded in doc/:
 `make ripple-sweep CORNER=tt` sweeps the supply ripple's edge over a clock period,
-and `make crossings` runs each block's shortest bench at the crossing corners.
+and `make crossings` runs each block's shortest bench at the crossing corners. After
+the ripple sweeps at the three corners, `python doc/plots/ripple_sweep.py` (with
+matplotlib) reads their printed lines in build/sweep/ and redraws
+doc/plots/ripple_sweep.png.
+
+The gm and gds of the preamp's devices are read on the schematic only, since an
+extracted netlist renumbers its devices:
+
+    signoff sim signoff/slicer.toml preamp_op --corner tt --schematic
 
 `.ci/run` installs what the project uses and then runs `make check`. CI's wall
 time is given with the results above.
@@ -116,12 +151,13 @@ signoff/pending the verdict is SIGNOFF OPEN, and the slicer is not signed off.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | Leaf schematics and symbols, typed out by xschem/schgen.py from the device lists in xschem/src |
+| xschem/ | Leaf schematics and symbols, drawn in xschem. The trim DAC's is typed out by xschem/schgen.py from its device list in xschem/src, since its arrays are regular |
+| layout/ | Magic Tcl scripts of the drawn cells (preamp, StrongARM, SR latch); `make layout` writes build/layout/CELL.gds |
 | spice/ | slicer.spice, the hand-written analog top |
 | rtl/ | Calibration logic |
 | benches/ | ngspice decks and their Python post scripts |
 | meas/ | Measurement code: waveform reader, threshold finder, delay, deck parameters |
-| signoff/ | Sign-off configuration, the locked limits copy and the pending list |
+| signoff/ | Sign-off configurations of the slicer and of each drawn cell, the locked limits copies and the pending list |
 | crossings/ | The sign-off configuration with the crossing corners added, for `make crossings` |
-| tests/ | Python tests, and make_cases.py, which writes their waveform cases at test time |
-| doc/ | Design review, design notes and attempts |
+| tests/ | Python tests, cases/ with make_cases.py, which writes their waveform cases there at test time, and faults/ with the planted faults |
+| doc/ | Design review, design notes, crossings, ripple sweep and plots |

@@ -95,3 +95,92 @@ The decision bench picks its input common mode from the supply (0.83 V below 1.7
 the decision path against 0.566 ns at the right common mode. The crossing corners now
 set the bench's icm parameter to the preamp's output common mode of the same corner,
 read off preamp_ac.
+
+## Leaf schematics redrawn
+
+The leaves were first typed out as a grid of devices joined only by labels. Every
+leaf but the trim DAC is now drawn in xschem with wires, in the circuit's own
+arrangement. The devices were kept, and the block benches gave the same figures
+before and after the redraw (signoff sim on the schematic at tt): inswitch 323.25 ohm
+and 48.44 dB, preamp_ac 17.478 dB, 521.07 MHz, 3.7955 GHz and 0.58178, trim 30.413 mV
+range and 0.9799 mV largest step, and the decision path 0.130, 0.329 and 0.121 ns
+for the clock select, StrongARM and latch. Two calibrate runs on two seeds at tt gave
+the same codes and residuals. The bias keeps its 22 trim-diode units as one xschem
+vector instance, which netlists as 22 devices in the same order as before, so the
+mismatch draws did not move.
+
+## Wire loads inside the drawn cells
+
+Once the preamp, StrongARM and latch were drawn, their estimated wire loads were
+dropped, since extraction now gives their inner wiring. The wires between blocks lie
+in no layout, so their estimates moved into the analog top and the benches that stand
+in for it: 5 fF on each preamp output, 4 fF on the StrongARM clock, 1 fF on sb and
+rb, and 2 fF on q and qb. The StrongARM on the schematic went from 0.329 to 0.284 ns
+at tt with its seven inner estimates gone.
+
+## First preamp layout at 343 MHz
+
+The first drawn preamp gave 343 MHz at tt and 342 MHz at ss_cold, under the 400 MHz
+of the specification. Its single-finger load units lay in a 31 um row with metal2
+output tracks over the devices, and the pair's drains sat on the generator's outer,
+unshared diffusions. Each output carried about 33 fF of effective wiring and twice the
+schematic's drain area. Two-finger load units that share their output diffusion and
+abut on vdd, pair units wired source-drain-source, metal3 output tracks cut to their
+units and metal1 on the pair's strips only where vias land brought it to 423 MHz at
+ss_cold.
+
+## Preamp and StrongARM margins on the extracted core
+
+With all three cells extracted the preamp gave 412 MHz at ss_cold and the StrongARM
+took 0.555 ns there inside the whole slicer, against its own 0.55 ns share of the clock
+to q budget. The tail went from 300 to about 370 uA (the bias diode from 6 to 4.8 um,
+and the trim copy from 6 to 5.4 um so that the unit current follows the pair's gm and
+the trim range holds). That raised the bandwidth by about 8% and lowered the preamp's
+output common mode at ss_cold from 0.81 to 0.77 V, which gives the PMOS StrongARM
+pair more overdrive. The trim switches of bits 3 to 5 went from 0.84, 1.68 and 3.36 um
+to one 0.42 um device each, since they carry at most 33 uA and their drains load the
+preamp outputs. The preamp then gave 476 MHz at tt and 468 MHz at ss_cold, and the
+StrongARM 0.485 ns at ss_cold (the sign-off run and the StrongARM's own
+configuration), with the supply current up by about 95 uA and the power at tt from
+0.842 to 1.038 mW. The thinnest bandwidth is now at the crossing ss 1.62 V 85 C,
+407 MHz (make crossings).
+
+## StrongARM layout too slow
+
+The first drawn StrongARM took 0.628 ns at ss_cold, with about 4.3 fF of wiring on
+each of dp, dn, op and on. A schematic run with added capacitance showed about 25 ps a
+femtofarad on dp and dn and 31 ps on op and on, against under 1 ps on the tail and the
+clock. Abutted two-finger ABBA units sharing their drains, a compact latch, the clock
+down the middle, gate tracks 0.38 um clear of the drains and source and drain strips in
+local interconnect only, with a via only where a wire lands, brought it to 0.548 ns.
+
+## Unequal StrongARM drain loads
+
+One-finger ABBA units with separate drains gave dp 1.8 fF to the tail against 0.95 fF
+on dn, because their neighbours differed. The abutted two-finger units fixed it.
+
+## Generator offsets
+
+The device generators centre a device's bounding box, so leaving out the gate
+contacts on one side moves the channel by 0.155 um (NMOS) or 0.0975 um (PMOS). The
+StrongARM script now places each device with the measured shift.
+
+## LVT and regular NMOS in one diffusion
+
+The StrongARM's LVT regeneration NMOS and its regular reset switches broke the LVT
+implant and poly spacing rules in a shared diffusion. The reset switches have their
+own row.
+
+## DRC of the drawn cells
+
+Local interconnect must enclose a tap contact by 0.08 um on adjacent edges (li.5),
+the n-well must enclose an n-tap by 0.18 um (diff/tap.10), and a 0.26 um via1 does not
+fit on the generator's 0.23 um source and drain strips (via.5a, met2.5). Each script
+draws local interconnect over its tap contacts with that margin, pulls its n-taps in,
+and puts a 0.32 um metal1 pad under each via.
+
+## Dummy ties lost
+
+Trimming metal1 on the preamp pair's dummies, and later keeping the StrongARM's strips
+in local interconnect only, disconnected the dummies' gate ties, and LVS found extra
+nets. Each dummy has a tie of its own to its rail.
