@@ -32,8 +32,8 @@ T {gm/Id near 12, 8 um2 for
 2.7 mV offset sigma} -120 -80 0 0 0.2 0.2 {layer=8}
 T {gm/Id near 12, 8 um2 for
 2.7 mV offset sigma} 620 -80 0 0 0.2 0.2 {layer=8}
-T {15 x the bias diode, overdrive 0.15 V
-for headroom at ss_cold} 420 70 0 0 0.2 0.2 {layer=8}
+T {about 370 uA, 18.75 x the 4.8 um bias diode,
+low overdrive for headroom at ss_cold} 420 70 0 0 0.2 0.2 {layer=8}
 N -80 -380 20 -380 {lab=vdd}
 N 20 -380 60 -380 {lab=vdd}
 N 60 -380 180 -380 {lab=vdd}

@@ -70,7 +70,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -120 -350 0 0 {name=Minp W=6 L=0.35 nf=2 mult
 C {lab_pin.sym} -100 -350 0 1 {name=l2 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 120 -350 0 1 {name=Minn W=6 L=0.35 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 100 -350 0 0 {name=l3 lab=vdd}
-T {width for speed at ss_cold and 0.83 V common mode} 260 -380 0 0 0.2 0.2 {layer=8}
+T {width for speed at ss_cold, 0.77 V common mode} 260 -380 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -80 -240 0 1 {name=Mlatp W=1.5 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -100 -240 0 0 {name=l4 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -240 0 0 {name=Mlatn W=1.5 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

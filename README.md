@@ -34,22 +34,22 @@ logic bench and the logic's flow, which are not built yet and stand in
 signoff/pending. Its table labels every row "met on the schematic", because four of
 the seven blocks in each bench have no layout.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Errors, PRBS7 at 400 Mb/s after calibration | 0 | 0 | 0 | 0 |
-| Residual offset after calibration, mV | at most 1.5 | 0.500 | 0.350 | 0.450 |
-| Raw offset before calibration, mV | at most 25 | 7.50 | 8.00 | 7.50 |
-| Calibration clocks | at most 64 | 50 | 50 | 50 |
-| Clock to q, ns | at most 1.0 | 0.602 | 0.834 | 0.492 |
-| Threshold shift with supply ripple, mV | at most 2.0 | 0.462 | 0.505 | 0.514 |
-| Supply power, mW | at most 1.2 | 1.038 | | |
-| Errors with the fast clock | 0 | 0 | 0 | 0 |
-| Preamplifier gain, dB | at least 14 | 17.43 | 17.33 | 16.61 |
-| Preamplifier bandwidth, MHz | at least 400 | 476 | 468 | 508 |
-| Regeneration ratio of the load | at most 0.9 | 0.582 | 0.593 | 0.534 |
-| Hysteresis, mV | at most 0.5 | 0 | 0 | 0 |
-| Trim range, mV | at least 25 | 29.6 | 26.6 | 32.8 |
-| Input-referred noise, uV rms (estimate from .noise, no limit) | | 190 | 172 | 219 |
+| Row | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| Errors, PRBS7 at 400 Mb/s after calibration | 0 | 0 | 0 | 0 | extracted core |
+| Residual offset after calibration, mV | at most 1.5 | 0.500 | 0.350 | 0.450 | extracted core |
+| Raw offset before calibration, mV | at most 25 | 7.50 | 8.00 | 7.50 | extracted core |
+| Calibration clocks | at most 64 | 50 | 50 | 50 | extracted core |
+| Clock to q, ns | at most 1.0 | 0.602 | 0.834 | 0.492 | extracted core |
+| Threshold shift with supply ripple, mV | at most 2.0 | 0.462 | 0.505 | 0.514 | extracted core |
+| Supply power, mW | at most 1.2 | 1.038 | | | extracted core |
+| Errors with the fast clock | 0 | 0 | 0 | 0 | extracted core |
+| Preamplifier gain, dB | at least 14 | 17.43 | 17.33 | 16.61 | extracted core |
+| Preamplifier bandwidth, MHz | at least 400 | 476 | 468 | 508 | extracted core |
+| Regeneration ratio of the load | at most 0.9 | 0.582 | 0.593 | 0.534 | extracted core |
+| Hysteresis, mV | at most 0.5 | 0 | 0 | 0 | extracted core |
+| Trim range, mV | at least 25 | 29.6 | 26.6 | 32.8 | extracted core |
+| Input-referred noise, uV rms (estimate from .noise, no limit) | | 190 | 172 | 219 | extracted core |
 
 The offsets are read with a threshold search of 0.05 mV resolution, so they come
 in steps of 0.05 mV. The yield of the model is not measured yet. Clock to q splits
@@ -136,8 +136,13 @@ extracted netlist renumbers its devices:
 
     signoff sim signoff/slicer.toml preamp_op --corner tt --schematic
 
-`.ci/run` installs what the project uses and then runs `make check`. CI's wall
-time is given with the results above.
+`.ci/run` installs what the project uses and then runs `make check`. On a clean
+clone with an empty HOME, on a machine of 8 cores with nothing else running but a few
+seconds of xschem picture rendering at its start, `make check` took 544 s of wall
+time on 2026-12-25, as .ci/run printed it after the installs. The slicer's spec check
+took 507 s of it and ended SIGNOFF OPEN with the same 12 of 18 rows passed and the
+same worst figures as the results above, and the three drawn cells' configurations
+ended SIGNOFF PASS in about 15 s each.
 
 ## Sign-off
 
