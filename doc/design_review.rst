@@ -129,12 +129,16 @@ core was drawn. None is from the model.
        decides at ss_cold, after most of a fast disturbance has decayed.
      - serious
      - The ripple lead is a parameter of the supply bench (ripple_lead), swept
-       over a whole clock period at each corner. The worst lead at every corner
-       is 2.45 ns, an edge 50 ps after the previous sampling edge while the
-       StrongARM regenerates, and the bench now uses it.
-     - The ripple sweeps at tt, ss_cold and ff_hot (make ripple-sweep; 0.812,
-       0.543 and 0.934 mV at the worst lead, against 0.438 mV at tt with the first
-       lead of 0.25 ns), and supply in every sign-off run at that lead.
+       over a whole clock period at each corner. On the schematic the worst lead
+       was 2.45 ns at every corner, an edge 50 ps after the previous sampling edge
+       while the StrongARM regenerates. With the drawn core extracted it moved to
+       2.35 ns at ss_cold and 2.40 ns at tt and ff_hot, and the bench picks that
+       lead by the supply.
+     - The ripple sweeps at tt, ss_cold and ff_hot (make ripple-sweep). On the
+       schematic they gave 0.812, 0.543 and 0.934 mV at the worst lead, against
+       0.438 mV at tt with the first lead of 0.25 ns. With the drawn core
+       extracted they gave 0.588, 0.744 and 0.665 mV. supply runs in every
+       sign-off run at the worst lead.
    * - C3
      - The StrongARM's PMOS tail decides on the falling clock edge, and the mux
        does not invert, so a logic that took q on the falling edge of clk_cal

@@ -15,12 +15,29 @@ class DeckError(ValueError):
     pass
 
 
+def _conditional(expression):
+    # ngspice's c ? a : b, right-associative, as Python's (a if c else b)
+    if "?" not in expression:
+        return expression
+    condition, rest = expression.split("?", 1)
+    depth = 0
+    for index, character in enumerate(rest):
+        if character == "?":
+            depth += 1
+        elif character == ":":
+            if depth == 0:
+                chosen, other = rest[:index], rest[index + 1:]
+                return f"(({_conditional(chosen)}) if ({condition}) else ({_conditional(other)}))"
+            depth -= 1
+    raise ValueError(f"a ? without its : in {expression}")
+
+
 def _python(expression):
     def number(match):
         value = float(match.group(1))
         suffix = (match.group(2) or "").lower()
         return repr(value * SUFFIX.get(suffix, 1.0))
-    return NUMBER.sub(number, expression.strip().strip("{}'"))
+    return _conditional(NUMBER.sub(number, expression.strip().strip("{}'")))
 
 
 def _assignments(text):
@@ -53,8 +70,12 @@ def read_params(path):
             raise DeckError(f"{path}: parameter {name} refers to itself")
         if name not in raw:
             raise DeckError(f"{path}: no parameter {name}")
-        expression = _python(raw[name])
-        names = {word for word in re.findall(r"(?<![\w.])[A-Za-z_]\w*", expression) if word not in FUNCTIONS}
+        try:
+            expression = _python(raw[name])
+        except ValueError as error:
+            raise DeckError(f"{path}: cannot read {name} = {raw[name]}: {error}") from error
+        names = {word for word in re.findall(r"(?<![\w.])[A-Za-z_]\w*", expression)
+                 if word not in FUNCTIONS and word not in ("if", "else")}
         scope = {word: evaluate(word.lower(), stack + (name,)) for word in names}
         try:
             values[name] = float(eval(expression, {"__builtins__": {}}, FUNCTIONS | scope))

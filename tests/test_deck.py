@@ -27,6 +27,19 @@ def test_continuation_and_floor(tmp_path):
     assert read_params(deck)["t_edge"] == pytest.approx(1101e-9)
 
 
+@pytest.mark.parametrize("vdd, lead", [(1.62, 2.35e-9), (1.8, 2.4e-9), (1.98, 2.5e-9)])
+def test_conditional_by_supply(tmp_path, vdd, lead):
+    deck = write(tmp_path, f".param vdd={vdd}\n"
+                           ".param lead={vdd < 1.7 ? 2.35n : vdd > 1.9 ? 2.5n : 2.4n}\n")
+    assert read_params(deck)["lead"] == pytest.approx(lead)
+
+
+def test_conditional_without_else_fails(tmp_path):
+    deck = write(tmp_path, ".param vdd=1.8\n.param lead={vdd < 1.7 ? 2.35n}\n")
+    with pytest.raises(DeckError, match="lead"):
+        read_params(deck)
+
+
 def test_unknown_parameter_fails(tmp_path):
     deck = write(tmp_path, ".param t1={t0 + 1n}\n")
     with pytest.raises(DeckError, match="no parameter t0"):

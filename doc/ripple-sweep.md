@@ -7,43 +7,47 @@ the data clock, and its post script reads the threshold at each of the four samp
 phases of a ripple period. One lead therefore covers four alignments 2.5 ns apart, and
 a sweep of the lead over one clock period covers every alignment.
 
-Runs: `make ripple-sweep CORNER=tt`, `CORNER=ss_cold` and `CORNER=ff_hot` on the
-schematic with estimated wire loads, nominal devices (no mismatch sample), on
-2026-12-25. Each runs the lead from 0 to 2.25 ns, 0.25 ns apart, and then 50 ps apart
-on both sides of the sampling edge. Threshold shift at the worst phase, in mV:
+Runs: `make ripple-sweep CORNER=tt JOBS=8`, `CORNER=ss_cold` and `CORNER=ff_hot`, on
+2026-12-25, with the preamp, StrongARM and SR latch extracted from their layouts and
+the other blocks on their schematics, nominal devices (no mismatch sample). Each runs
+the lead from 0 to 2.25 ns, 0.25 ns apart, and then 50 ps apart on both sides of the
+sampling edge. Threshold shift at the worst phase, in mV:
 
 | Lead (ns) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0.00 | 0.714 | 0.445 | 0.838 |
-| 0.05 | 0.629 | 0.453 | 0.752 |
-| 0.10 | 0.619 | 0.451 | 0.742 |
-| 0.15 | 0.510 | 0.347 | 0.636 |
-| 0.20 | 0.507 | 0.345 | 0.634 |
-| 0.25 | 0.438 | 0.345 | 0.535 |
-| 0.50 | 0.305 | 0.247 | 0.338 |
-| 0.75 | 0.204 | 0.150 | 0.207 |
-| 1.00 | 0.202 | 0.153 | 0.205 |
-| 1.25 | 0.099 | 0.156 | 0.247 |
-| 1.50 | 0.097 | 0.158 | 0.150 |
-| 1.75 | 0.094 | 0.061 | 0.152 |
-| 2.00 | 0.092 | 0.063 | 0.155 |
-| 2.25 | 0.235 | 0.441 | 0.157 |
-| 2.30 | 0.436 | 0.541 | 0.217 |
-| 2.35 | 0.714 | 0.542 | 0.533 |
-| 2.40 | 0.813 | 0.542 | 0.834 |
-| 2.45 | 0.812 | 0.543 | 0.934 |
+| 0.00 | 0.491 | 0.605 | 0.588 |
+| 0.05 | 0.400 | 0.614 | 0.498 |
+| 0.10 | 0.396 | 0.512 | 0.492 |
+| 0.15 | 0.291 | 0.507 | 0.387 |
+| 0.20 | 0.289 | 0.404 | 0.386 |
+| 0.25 | 0.289 | 0.348 | 0.286 |
+| 0.50 | 0.193 | 0.149 | 0.190 |
+| 0.75 | 0.122 | 0.106 | 0.156 |
+| 1.00 | 0.124 | 0.207 | 0.153 |
+| 1.25 | 0.127 | 0.309 | 0.151 |
+| 1.50 | 0.129 | 0.311 | 0.149 |
+| 1.75 | 0.107 | 0.213 | 0.146 |
+| 2.00 | 0.109 | 0.216 | 0.144 |
+| 2.25 | 0.287 | 0.543 | 0.184 |
+| 2.30 | 0.387 | 0.706 | 0.284 |
+| 2.35 | 0.588 | 0.744 | 0.485 |
+| 2.40 | 0.588 | 0.705 | 0.665 |
+| 2.45 | 0.489 | 0.705 | 0.664 |
 
 ![Threshold shift against ripple lead](plots/ripple_sweep.png)
 
 The plot is drawn by doc/plots/ripple_sweep.py from the printed lines of these runs.
 
-The worst alignment at every corner is an edge that comes 2.45 ns ahead of a sampling
-edge, which is 50 ps after the previous one, while the StrongARM is still
-regenerating: 0.812 mV at tt (0.813 mV at 2.40 ns, within 1 uV), 0.543 mV at ss_cold
-and 0.934 mV at ff_hot, against the limit of 2.0 mV. The first supply bench used a
-lead of 0.25 ns, which read 0.438 mV at tt. The bench now uses 2.45 ns, so the
-sign-off run takes each corner at the worst lead that these sweeps found. The sweeps
-found no lead above half the limit; what they did not cover is the lead between the
-points above (50 ps apart near the sampling edge, 0.25 ns elsewhere), mismatch
-samples, and the crossings of process, supply and temperature beyond the three
-corners.
+The worst alignment is an edge that comes 2.35 to 2.40 ns ahead of a sampling edge,
+100 to 150 ps after the previous one, while the StrongARM is still regenerating:
+0.744 mV at ss_cold (2.35 ns), 0.588 mV at tt (2.35 and 2.40 ns) and 0.665 mV at
+ff_hot (2.40 ns), against the limit of 2.0 mV. The same sweeps on the schematic,
+before the core was drawn, found the worst lead at 2.45 ns at every corner (0.812,
+0.543 and 0.934 mV). The extracted StrongARM regenerates later, which moved the worst
+lead 50 to 100 ps earlier. The supply bench now picks its lead by the supply, 2.35 ns
+at ss_cold and 2.40 ns at tt and ff_hot, so the sign-off run takes each corner at the
+worst lead that these sweeps found. On its two mismatch samples a corner, signoff sim
+of the supply bench at these leads gave 0.363, 0.406 and 0.536 mV at tt, ss_cold and
+ff_hot. What the sweeps did not cover is the lead between the points above (50 ps
+apart near the sampling edge, 0.25 ns elsewhere), mismatch samples, and the crossings
+of process, supply and temperature beyond the three corners.
