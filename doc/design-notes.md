@@ -184,3 +184,19 @@ and puts a 0.32 um metal1 pad under each via.
 Trimming metal1 on the preamp pair's dummies, and later keeping the StrongARM's strips
 in local interconnect only, disconnected the dummies' gate ties, and LVS found extra
 nets. Each dummy has a tie of its own to its rail.
+
+## Worst ripple lead moved with the extracted core
+
+The ripple sweeps on the extracted core put the worst lead 50 to 100 ps earlier than
+on the schematic (2.35 ns at ss_cold, 2.40 ns at tt and ff_hot, against 2.45 ns),
+since the extracted StrongARM regenerates later. At the old lead the supply bench read
+0.705 mV at ss_cold against 0.744 mV at the worst. The bench now picks its lead by the
+supply, as the decision bench picks its common mode.
+
+## Deck reader and conditional parameters
+
+The supply bench's post script reads the deck's parameters to place its ramps, and
+its reader did not take ngspice's `c ? a : b`, so the first run with the lead picked
+by the supply failed in every sample. The reader now turns a conditional into Python's
+own, and its tests cover a nested conditional at three supplies and one without its
+else branch.
