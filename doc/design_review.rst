@@ -199,5 +199,5 @@ core was drawn. None is from the model.
        with nothing else running, and recorded once.
      - The circuit fault reran only preamp_bandwidth, and the layout fault only
        the preamp's LVS. The sign-off run of the slicer with the drawn core
-       extracted took 17 minutes on 4 cores (66 CPU-minutes). The CI wall time is
-       given in the README.
+       extracted took 17 minutes on 4 cores (66 CPU-minutes), and make check in
+       .ci/run took 556 s on a clean clone on 8 cores with nothing else running.

@@ -24,7 +24,8 @@ figure is the residual input offset after calibration, at most 1.5 mV.
 The preamp, the StrongARM and the SR latch are drawn in Magic, and every figure below
 is from their extracted layouts (capacitance only), with the bias, input switches, trim
 DAC and clock select on their schematics and estimated wire loads between the blocks.
-The figures are from one run of `signoff run signoff/slicer.toml -j 4` on 2026-12-25.
+The figures are from the run of `signoff run signoff/slicer.toml` in `.ci/run` on a
+clean clone on 2026-12-25.
 Where a row has mismatch samples the figure is the worst over them (six samples for
 the offsets and calibration clocks, two for the supply shift, ten for stability and
 hysteresis). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and
@@ -41,7 +42,7 @@ the seven blocks in each bench have no layout.
 | Raw offset before calibration, mV | at most 25 | 7.50 | 8.00 | 7.50 | extracted core |
 | Calibration clocks | at most 64 | 50 | 50 | 50 | extracted core |
 | Clock to q, ns | at most 1.0 | 0.602 | 0.834 | 0.492 | extracted core |
-| Threshold shift with supply ripple, mV | at most 2.0 | 0.462 | 0.505 | 0.514 | extracted core |
+| Threshold shift with supply ripple, mV | at most 2.0 | 0.363 | 0.406 | 0.536 | extracted core |
 | Supply power, mW | at most 1.2 | 1.038 | | | extracted core |
 | Errors with the fast clock | 0 | 0 | 0 | 0 | extracted core |
 | Preamplifier gain, dB | at least 14 | 17.43 | 17.33 | 16.61 | extracted core |
@@ -137,12 +138,11 @@ extracted netlist renumbers its devices:
     signoff sim signoff/slicer.toml preamp_op --corner tt --schematic
 
 `.ci/run` installs what the project uses and then runs `make check`. On a clean
-clone with an empty HOME, on a machine of 8 cores with nothing else running but a few
-seconds of xschem picture rendering at its start, `make check` took 544 s of wall
-time on 2026-12-25, as .ci/run printed it after the installs. The slicer's spec check
-took 507 s of it and ended SIGNOFF OPEN with the same 12 of 18 rows passed and the
-same worst figures as the results above, and the three drawn cells' configurations
-ended SIGNOFF PASS in about 15 s each.
+clone with an empty HOME, on a machine of 8 cores with nothing else running,
+`make check` took 556 s of wall time on 2026-12-25, as .ci/run printed it after the
+installs. The slicer's spec check took 525 s of it and ended SIGNOFF OPEN with 12 of
+18 rows passed (the results above), and the three drawn cells' configurations ended
+SIGNOFF PASS in about 15 s each.
 
 ## Sign-off
 
