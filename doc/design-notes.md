@@ -120,8 +120,9 @@ at tt with its seven inner estimates gone.
 
 ## First preamp layout at 343 MHz
 
-The first drawn preamp gave 343 MHz at tt and 342 MHz at ss_cold, under the 400 MHz
-of the specification. Its single-finger load units lay in a 31 um row with metal2
+The first drawn preamp gave 343 MHz at tt and 342 MHz at ss_cold in preamp_ac (signoff
+sim with the preamp extracted and the other blocks on their schematics), under the
+400 MHz of the specification. Its single-finger load units lay in a 31 um row with metal2
 output tracks over the devices, and the pair's drains sat on the generator's outer,
 unshared diffusions. Each output carried about 33 fF of effective wiring and twice the
 schematic's drain area. Two-finger load units that share their output diffusion and
@@ -131,8 +132,9 @@ ss_cold.
 
 ## Preamp and StrongARM margins on the extracted core
 
-With all three cells extracted the preamp gave 412 MHz at ss_cold and the StrongARM
-took 0.555 ns there inside the whole slicer, against its own 0.55 ns share of the clock
+With all three cells extracted the preamp gave 412 MHz at ss_cold in preamp_ac and the
+StrongARM took 0.555 ns there in the decision bench (signoff sim of the slicer's
+configuration), against its own 0.55 ns share of the clock
 to q budget. The tail went from 300 to about 370 uA (the bias diode from 6 to 4.8 um,
 and the trim copy from 6 to 5.4 um so that the unit current follows the pair's gm and
 the trim range holds). That raised the bandwidth by about 8% and lowered the preamp's
@@ -147,8 +149,9 @@ configuration), with the supply current up by about 95 uA and the power at tt fr
 
 ## StrongARM layout too slow
 
-The first drawn StrongARM took 0.628 ns at ss_cold, with about 4.3 fF of wiring on
-each of dp, dn, op and on. A schematic run with added capacitance showed about 25 ps a
+The first drawn StrongARM took 0.628 ns at ss_cold in the decision bench of its own
+configuration (signoff sim, extracted), with about 4.3 fF of wiring on each of dp, dn,
+op and on. A schematic run with added capacitance showed about 25 ps a
 femtofarad on dp and dn and 31 ps on op and on, against under 1 ps on the tail and the
 clock. Abutted two-finger ABBA units sharing their drains, a compact latch, the clock
 down the middle, gate tracks 0.38 um clear of the drains and source and drain strips in
@@ -157,7 +160,7 @@ local interconnect only, with a via only where a wire lands, brought it to 0.548
 ## Unequal StrongARM drain loads
 
 One-finger ABBA units with separate drains gave dp 1.8 fF to the tail against 0.95 fF
-on dn, because their neighbours differed. The abutted two-finger units fixed it.
+on dn in the extracted netlist (signoff extract), because their neighbours differed. The abutted two-finger units fixed it.
 
 ## Generator offsets
 
