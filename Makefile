@@ -9,7 +9,8 @@ DRAWN = preamp strongarm srlatch
 LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlists schematics layout layout-png cosim test signoff check demo clean ripple-sweep crossings
+.PHONY: all netlists schematics layout layout-png cosim test signoff check demo clean ripple-sweep crossings \
+  logic flow datasheet-plots
 
 all: netlists layout cosim
 
@@ -50,6 +51,13 @@ cosim: build/cosim/slicer_cal.vvp
 build/cosim/slicer_cal.vvp: rtl/slicer_cal.sv rtl/slicer_cal_clock_gate.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -Wall -s slicer_cal -o $@ $^
+
+# logic bench and reset test in Icarus, and the stock OpenROAD flow of the logic
+logic:
+	sh model/logic_bench.sh
+
+flow:
+	sh flow/run.sh
 
 test: all
 	$(PYTHON) -m pytest -q tests
@@ -100,3 +108,8 @@ crossings: all
 	  signoff sim crossings/slicer.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
 	    --out build/crossings/$$corner > build/crossings/$$corner.txt 2>&1 || status=1; \
 	  cat build/crossings/$$corner.txt; done; exit $$status
+
+# plots of the datasheet, from the out folder of a whole sign-off run of the slicer
+RUN ?= build/signoff/slicer
+datasheet-plots:
+	build/venv/bin/python doc/plots/datasheet_plots.py $(RUN)

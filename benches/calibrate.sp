@@ -20,6 +20,7 @@ bdiff vdiff_src 0 v = v(ramp) + v(prbs_gate)*v(prbs)
 
 .save v(inp) v(inn) v(clk_data) v(clk_cal) v(q) v(rst_n) v(done) v(cal)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
++ v(xdut.vbn) v(xdut.vbn_trim) v(xdut.vcas)
 
 .tran 50p 1390n
 
@@ -29,5 +30,6 @@ run
 set filetype=binary
 write calibrate.raw v(inp) v(inn) v(clk_data) v(clk_cal) v(q) v(rst_n) v(done) v(cal)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
++ v(xdut.vbn) v(xdut.vbn_trim) v(xdut.vcas)
 .endc
 .end

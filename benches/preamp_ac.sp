@@ -50,6 +50,10 @@ set gain_db = "$&gain_lf"
 set bw_mhz = "$&bw_mhz"
 set input_pole_ghz = "$&pole_ghz"
 
+* response for the datasheet's plot
+set filetype=binary
+write preamp_ac.raw v(outp) v(outn) v(pp) v(pn)
+
 * output impedance at 1 MHz, differential then common mode
 alter vdif acmag = 0
 alter itdp acmag = 1

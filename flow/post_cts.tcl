@@ -1,0 +1,11 @@
+# Timing repair after the clock tree
+
+# Read the constraints again on the built tree and repair from there
+set ::clock_tree_built 1
+source $::env(SLICER_CAL_SDC)
+set_propagated_clock [all_clocks]
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -1,0 +1,277 @@
+`timescale 1ns / 1ps
+
+// One power-up followed by every reset scenario, for one level of clk_cal at power-up
+module slicer_cal_reset_run #(
+    parameter int power_up = 0
+);
+
+  localparam int RUNNING = 0;
+  localparam int HELD_LOW = 1;
+  localparam int HELD_HIGH = 2;
+  localparam int WAIT_LIMIT = 100;
+
+  // clocks, input and reset
+  logic clk = power_up == HELD_HIGH;
+  logic clock_running = power_up == RUNNING;
+  logic clk_data = 1'b0;
+  logic rst_n = 1'b1;
+  real  vin = 0.0;
+  logic [6:0] prbs = 7'h7f;
+
+  always begin
+    #5;
+    if (clock_running) clk = ~clk;
+  end
+
+  initial begin
+    #0.3;
+    forever #1.25 clk_data = ~clk_data;
+  end
+
+  always @(posedge clk_data) begin
+    prbs = {prbs[5:0], prbs[6] ^ prbs[5]};
+    vin  = prbs[0] ? 20e-3 : -20e-3;
+  end
+
+  // q is unknown from time zero to the first release, so the first reset must clear
+  // the outputs without help from q
+  logic       q_known = 1'b0;
+  logic       q_model;
+  logic       q;
+  logic [5:0] code;
+  logic       cal;
+  logic       done;
+
+  assign q = q_known ? q_model : 1'bx;
+
+  slicer_model slicer (
+      .vin     (vin),
+      .clk_data(clk_data),
+      .clk_cal (clk),
+      .code    (code),
+      .cal     (cal),
+      .q       (q_model)
+  );
+
+  slicer_cal dut (
+      .clk  (clk),
+      .rst_n(rst_n),
+      .q    (q),
+      .code (code),
+      .cal  (cal),
+      .done (done)
+  );
+
+  function automatic string power_up_name();
+    case (power_up)
+      RUNNING:   return "clk_cal running at power-up";
+      HELD_LOW:  return "clk_cal held low at power-up";
+      default:   return "clk_cal held high at power-up";
+    endcase
+  endfunction
+
+  // unknown watch, on every change and every 50 ps, from the first assertion of reset
+  bit      watching = 1'b0;
+  bit      finished = 1'b0;
+  int      unknowns = 0;
+  string   scenario = "";
+  int      scenario_unknowns = 0;
+  realtime first_unknown = 0.0;
+  realtime last_unknown = 0.0;
+  string   first_values = "";
+
+  // XOR reduction, since Icarus 13 gives $isunknown of a concatenation as 1 even when
+  // every bit is known
+  //
+  // The gated clock is watched too but counted apart. The clock gate's latch has no
+  // reset and loads only while clk is low, so after a power-up with clk held high it
+  // stays unknown until clk first falls, while the flip-flops are held in reset. It is
+  // no output of the logic, and the kit's dlclkp cell behaves the same.
+  int gated_clock_unknowns = 0;
+
+  task automatic sample();
+    if (watching && (^dut.gated_clk) === 1'bx) gated_clock_unknowns++;
+    if (watching && (^{code, cal, done}) === 1'bx) begin
+      unknowns++;
+      if (scenario_unknowns == 0) begin
+        first_unknown = $realtime;
+        first_values  = $sformatf("code %b cal %b done %b", code, cal, done);
+      end
+      last_unknown = $realtime;
+      scenario_unknowns++;
+    end
+  endtask
+
+  always @(code or cal or done or dut.gated_clk) sample();
+
+  // The time step is offset by 25 ps, so that no sample falls in the same time step
+  // as an assertion of reset, ahead of the flip-flops' own response.
+  initial begin
+    #0.025;
+    forever begin
+      sample();
+      #0.05;
+    end
+  end
+
+  task automatic begin_scenario(input string name);
+    end_scenario();
+    scenario = {power_up_name(), ", ", name};
+  endtask
+
+  task automatic end_scenario();
+    if (scenario_unknowns > 0)
+      $display("FAIL unknown outputs: %s: %0d samples from %0.3f ns to %0.3f ns, first %s", scenario,
+               scenario_unknowns, first_unknown, last_unknown, first_values);
+    scenario_unknowns = 0;
+  endtask
+
+  // helpers
+  task automatic stop_clock(input logic level);
+    if (level) @(posedge clk);
+    else @(negedge clk);
+    clock_running = 1'b0;
+  endtask
+
+  task automatic release_reset();
+    @(negedge clk);
+    #2;
+    rst_n = 1'b1;
+  endtask
+
+  // The sequence cannot go on without done, so a missing done stops the test.
+  task automatic wait_done();
+    int clocks;
+    clocks = 0;
+    while (done !== 1'b1 && clocks < WAIT_LIMIT) begin
+      @(posedge clk);
+      clocks++;
+      #0.001;
+    end
+    if (done !== 1'b1)
+      $fatal(1, "%s: no done within %0d clocks, the reset test cannot go on", scenario, WAIT_LIMIT);
+  endtask
+
+  task automatic reset_while_stopped(input logic level);
+    stop_clock(level);
+    #4;
+    rst_n = 1'b0;
+    #20;
+    rst_n = 1'b1;
+    #20;
+    clock_running = 1'b1;
+  endtask
+
+  initial begin
+    // power-up and the first reset
+    #2;
+    begin_scenario("first reset");
+    rst_n = 1'b0;
+    watching = 1'b1;
+    #28;
+    clock_running = 1'b1;
+    repeat (3) @(posedge clk);
+    @(negedge clk);
+    q_known = 1'b1;
+    #2;
+    rst_n = 1'b1;
+
+    // mid-search, clk_cal running
+    repeat (20) @(posedge clk);
+    begin_scenario("reset in mid-search, clk_cal running");
+    #3;
+    rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    release_reset();
+
+    // mid-search, clk_cal stopped low and stopped high
+    repeat (25) @(posedge clk);
+    begin_scenario("reset in mid-search, clk_cal stopped low");
+    reset_while_stopped(1'b0);
+    repeat (33) @(posedge clk);
+    begin_scenario("reset in mid-search, clk_cal stopped high");
+    reset_while_stopped(1'b1);
+
+    // mid-search, asserted with clk_cal running and released with it stopped high
+    repeat (15) @(posedge clk);
+    begin_scenario("reset in mid-search, clk_cal stopping high during reset");
+    #3;
+    rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    clock_running = 1'b0;
+    #12;
+    rst_n = 1'b1;
+    #10;
+    clock_running = 1'b1;
+
+    // mid-search, asserted and released on rising edges of clk_cal
+    repeat (12) @(posedge clk);
+    begin_scenario("reset in mid-search on rising edges of clk_cal");
+    rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    rst_n = 1'b1;
+
+    // short pulses in mid-search, clk_cal high and low
+    repeat (9) @(posedge clk);
+    begin_scenario("0.5 ns reset pulses in mid-search");
+    #1;
+    rst_n = 1'b0;
+    #0.5;
+    rst_n = 1'b1;
+    repeat (17) @(posedge clk);
+    #6;
+    rst_n = 1'b0;
+    #0.5;
+    rst_n = 1'b1;
+
+    // after done, clk_cal running
+    wait_done();
+    repeat (5) @(posedge clk);
+    begin_scenario("reset after done, clk_cal running");
+    #3;
+    rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    release_reset();
+
+    // after done, clk_cal stopped low and stopped high
+    wait_done();
+    repeat (5) @(posedge clk);
+    begin_scenario("reset after done, clk_cal stopped low");
+    reset_while_stopped(1'b0);
+    wait_done();
+    repeat (5) @(posedge clk);
+    begin_scenario("reset after done, clk_cal stopped high");
+    reset_while_stopped(1'b1);
+
+    // after done, on rising edges of clk_cal
+    wait_done();
+    repeat (5) @(posedge clk);
+    begin_scenario("reset after done on rising edges of clk_cal");
+    rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    rst_n = 1'b1;
+
+    wait_done();
+    repeat (5) @(posedge clk);
+    end_scenario();
+    watching = 1'b0;
+    finished = 1'b1;
+  end
+
+endmodule
+
+module slicer_cal_reset_tb;
+
+  slicer_cal_reset_run #(.power_up(0)) running ();
+  slicer_cal_reset_run #(.power_up(1)) held_low ();
+  slicer_cal_reset_run #(.power_up(2)) held_high ();
+
+  initial begin
+    wait (running.finished && held_low.finished && held_high.finished);
+    $display("gated clock unknown in %0d, %0d and %0d samples (clk_cal running, held low, held high at power-up), not outputs and not counted",
+             running.gated_clock_unknowns, held_low.gated_clock_unknowns, held_high.gated_clock_unknowns);
+    $display("unknown_outputs = %0d", running.unknowns + held_low.unknowns + held_high.unknowns);
+    $finish;
+  end
+
+endmodule

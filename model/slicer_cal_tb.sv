@@ -1,0 +1,692 @@
+`timescale 1ns / 1ps
+
+module slicer_cal_tb;
+
+  // check kinds, each counted at most once a case
+  localparam int CHECK_FINAL = 0;
+  localparam int CHECK_EXACT = 1;
+  localparam int CHECK_CLOCKS = 2;
+  localparam int CHECK_ORDER = 3;
+  localparam int CHECK_FROZEN = 4;
+  localparam int CHECK_STEP = 5;
+  localparam int CHECK_VOTES = 6;
+  localparam int CHECK_RESET = 7;
+  localparam int CHECK_SCRIPT = 8;
+  localparam int CHECK_RUNT = 9;
+  localparam int CHECK_TIMEOUT = 10;
+
+  localparam int DONE_LIMIT = 64;
+  localparam int WAIT_LIMIT = 100;
+  localparam int CLOCKS_AFTER_DONE = 12;
+
+  // clocks, input and reset
+  logic clk = 1'b0;
+  logic clk_data = 1'b0;
+  logic clock_running = 1'b1;
+  logic rst_n = 1'b1;
+  real  vin = 0.0;
+  logic [6:0] prbs = 7'h7f;
+
+  always begin
+    #5;
+    if (clock_running) clk = ~clk;
+  end
+
+  // The data clock is kept off the 5 ns grid of clk_cal so that the clock select
+  // never switches on an edge of both.
+  initial begin
+    #0.3;
+    forever #1.25 clk_data = ~clk_data;
+  end
+
+  always @(posedge clk_data) begin
+    prbs = {prbs[5:0], prbs[6] ^ prbs[5]};
+    vin  = prbs[0] ? 20e-3 : -20e-3;
+  end
+
+  // slicer and logic
+  logic       q_model;
+  logic       q_script = 1'b0;
+  logic       scripted = 1'b0;
+  logic       q;
+  logic [5:0] code;
+  logic       cal;
+  logic       done;
+
+  assign q = scripted ? q_script : q_model;
+
+  slicer_model slicer (
+      .vin     (vin),
+      .clk_data(clk_data),
+      .clk_cal (clk),
+      .code    (code),
+      .cal     (cal),
+      .q       (q_model)
+  );
+
+  slicer_cal dut (
+      .clk  (clk),
+      .rst_n(rst_n),
+      .q    (q),
+      .code (code),
+      .cal  (cal),
+      .done (done)
+  );
+
+  // case bookkeeping
+  string       case_name = "";
+  real         case_delay = 0.6;
+  bit          claimed = 1'b1;
+  bit          tracking = 1'b0;
+  logic [15:0] failed_kinds = '0;
+  int          failures = 0;
+  int          unclaimed_failures = 0;
+  int          runs = 0;
+  int          scripted_runs = 0;
+
+  function automatic string kind_name(input int kind);
+    case (kind)
+      CHECK_FINAL:   return "final code";
+      CHECK_EXACT:   return "final code without noise";
+      CHECK_CLOCKS:  return "calibration clocks";
+      CHECK_ORDER:   return "order of cal, clock select and done";
+      CHECK_FROZEN:  return "code frozen after done";
+      CHECK_STEP:    return "step against reference search";
+      CHECK_VOTES:   return "decisions counted";
+      CHECK_RESET:   return "reset values";
+      CHECK_SCRIPT:  return "directed step";
+      CHECK_RUNT:    return "gated clock pulse";
+      CHECK_TIMEOUT: return "done missing";
+      default:       return "unknown check";
+    endcase
+  endfunction
+
+  // Delays that the logic does not claim to serve still run every check, but their
+  // failures are printed as information and left out of the count.
+  task automatic fail(input int kind, input string what);
+    if (!failed_kinds[kind]) begin
+      failed_kinds[kind] = 1'b1;
+      if (claimed) begin
+        failures++;
+        $display("FAIL %s: %s: %s", kind_name(kind), case_name, what);
+      end else begin
+        unclaimed_failures++;
+        $display("info, not counted (delay not claimed): %s: %s: %s", kind_name(kind), case_name,
+                 what);
+      end
+    end
+  endtask
+
+  // slicer parameters of a case
+  real nominal_weight[6];
+  real weight[6];
+  real half_shift;
+  real offset;
+
+  // typical weights, for a reach of about 29.6 mV on each side of code 32
+  initial for (int bit_index = 0; bit_index < 6; bit_index++)
+    nominal_weight[bit_index] = 0.94e-3 * (1 << bit_index);
+
+  // threshold move of a code from code 32
+  function automatic real moved(input int at_code);
+    real sum;
+    sum = 0.0;
+    for (int bit_index = 0; bit_index < 6; bit_index++)
+      sum += (real'((at_code >> bit_index) & 1) - (bit_index == 5 ? 1.0 : 0.0)) * weight[bit_index];
+    return sum;
+  endfunction
+
+  function automatic real cal_threshold(input int at_code);
+    return offset + moved(at_code) + half_shift;
+  endfunction
+
+  // The ideal code is the highest code whose threshold in calibration mode (the
+  // data-mode threshold plus half_shift) is below zero, or code 0 if there is none.
+  // A search without noise must end there. With half_shift at minus half a step it is
+  // also the code whose data-mode threshold is nearest zero.
+  function automatic int ideal_code();
+    int best;
+    best = 0;
+    for (int at_code = 0; at_code < 64; at_code++) if (cal_threshold(at_code) < 0.0) best = at_code;
+    return best;
+  endfunction
+
+  // Weights scaled by the corner's reach, and bit 5 off its binary value by
+  // carry_steps steps of bit 0, as a carry error at 31/32.
+  task automatic set_weights(input real scale, input real carry_steps);
+    for (int bit_index = 0; bit_index < 6; bit_index++)
+      weight[bit_index] = scale * nominal_weight[bit_index];
+    weight[5] += carry_steps * weight[0];
+  endtask
+
+  // offset that puts the calibration-mode threshold of target_code at -fraction of a step
+  function automatic real offset_for(input int target_code, input real fraction);
+    return -fraction * weight[0] - half_shift - moved(target_code);
+  endfunction
+
+  // offset three steps beyond the reach, above (side 1) or below (side -1)
+  function automatic real offset_outside(input int side);
+    return side > 0 ? 3.0 * weight[0] - half_shift - moved(0) :
+        -3.0 * weight[0] - half_shift - moved(63);
+  endfunction
+
+  task automatic load_slicer(input real noise, input int seed);
+    for (int bit_index = 0; bit_index < 6; bit_index++) slicer.weight[bit_index] = weight[bit_index];
+    slicer.offset     = offset;
+    slicer.half_shift = half_shift;
+    slicer.gain       = 7.0;
+    slicer.noise_rms  = noise;
+    slicer.seed       = seed;
+    slicer.delay_ns   = case_delay;
+  endtask
+
+  // scripted decisions: bit 7 the settling decision, bits 6 to 0 the seven votes in order
+  logic [7:0] script_steps[6];
+  logic [5:0] script_code;
+
+  // counted by hand: Icarus 13 miscounts $countones of a part-select of an array word
+  function automatic int ones_in(input logic [6:0] votes);
+    int count;
+    count = 0;
+    for (int slot = 0; slot < 7; slot++) count += votes[slot] === 1'b1;
+    return count;
+  endfunction
+
+  function automatic logic script_bit(input int at_edge);
+    int step, slot;
+    if (at_edge < 3) return 1'b1;
+    step = (at_edge - 3) / 8;
+    slot = (at_edge - 3) % 8;
+    if (step > 5) return at_edge[0];
+    return slot == 0 ? script_steps[step][7] : script_steps[step][7-slot];
+  endfunction
+
+  // reference search
+  int         edge_index = 0;
+  int         step_ones = 0;
+  logic [6:0] step_votes = '0;
+  logic [6:0] last_votes = '0;
+  logic [5:0] reference_code = 6'd32;
+  logic [5:0] reference_trial = 6'd32;
+  logic       reference_cal = 1'b0;
+  logic       reference_done = 1'b0;
+
+  // each decision's mode and code, delayed as the slicer delays q
+  logic       shown_cal = 1'b0;
+  logic [5:0] shown_code = 6'd0;
+
+  always @(negedge slicer.clk_sa) begin
+    shown_cal  <= #(slicer.delay_ns) slicer.cal;
+    shown_code <= #(slicer.delay_ns) slicer.code;
+  end
+
+  always @(negedge clk)
+    if (scripted)
+      q_script <= #(case_delay) script_bit(reference_done ? edge_index + 65 : edge_index + 1);
+
+  // The schedule: cal rises on the first edge after release, the next decision is the
+  // first after the mode change and is dropped, then each of six steps drops one
+  // settling decision and counts seven.
+  always @(posedge clk or negedge rst_n) begin
+    int step, slot;
+    logic keep;
+    if (!rst_n) begin
+      edge_index      = 0;
+      step_ones       = 0;
+      step_votes      = '0;
+      last_votes      = '0;
+      reference_code  = 6'd32;
+      reference_trial = 6'd32;
+      reference_cal   = 1'b0;
+      reference_done  = 1'b0;
+    end else if (!reference_done) begin
+      edge_index++;
+      if (edge_index == 1) reference_cal = 1'b1;
+      else if (edge_index >= 3) begin
+        step = (edge_index - 3) / 8;
+        slot = (edge_index - 3) % 8;
+        if (slot != 0) begin
+          step_votes = {step_votes[5:0], q};
+          step_ones += (q === 1'b1);
+          if (tracking && (shown_cal !== 1'b1 || shown_code !== code))
+            fail(CHECK_VOTES, $sformatf({"step %0d vote %0d came from a decision at code %0d with ",
+                                         "cal %b, while the logic held code %0d"}, step, slot,
+                                        shown_code, shown_cal, code));
+        end
+        if (slot == 7) begin
+          keep = step_ones >= 4;
+          if (tracking && scripted && keep !== (ones_in(script_steps[step][6:0]) >= 4))
+            fail(CHECK_SCRIPT, $sformatf(
+                 "step %0d: the reference saw votes %b against the script's %b", step, step_votes,
+                 script_steps[step][6:0]));
+          if (!keep) reference_code = reference_code & ~reference_trial;
+          if (reference_trial == 6'd1) begin
+            reference_cal  = 1'b0;
+            reference_done = 1'b1;
+          end else begin
+            reference_trial = reference_trial >> 1;
+            reference_code  = reference_code | reference_trial;
+          end
+          last_votes = step_votes;
+          step_ones  = 0;
+          step_votes = '0;
+        end
+      end
+    end
+  end
+
+  // logic against the reference, half a period after each edge
+  always @(negedge clk)
+    if (tracking && (code !== reference_code || cal !== reference_cal || done !== reference_done))
+      fail(CHECK_STEP, $sformatf({"edge %0d after release: logic code %0d cal %b done %b, ",
+                                  "reference code %0d cal %b done %b, votes of the last step %b"},
+                                 edge_index, code, cal, done, reference_code, reference_cal,
+                                 reference_done, last_votes));
+
+  // order of cal, clock select and done
+  always @(cal)
+    if (tracking && rst_n === 1'b1 && clk !== 1'b1)
+      fail(CHECK_ORDER, $sformatf({"cal changed to %b while clk_cal was low, so the clock ",
+                                   "select moved next to a sampling edge"}, cal));
+
+  always @(cal or done) begin
+    #0.001;
+    if (tracking && cal === 1'b1 && done === 1'b1) fail(CHECK_ORDER, "done high while cal is high");
+  end
+
+  // frozen after done, with q still toggling in data mode
+  bit frozen_watch = 1'b0;
+
+  always @(negedge rst_n) frozen_watch = 1'b0;
+
+  always @(code or cal or done)
+    if (tracking && frozen_watch && rst_n === 1'b1)
+      fail(CHECK_FROZEN, $sformatf("outputs moved after done: code %0d cal %b done %b", code, cal,
+                                   done));
+
+  always @(posedge dut.gated_clk)
+    if (tracking && frozen_watch && rst_n === 1'b1)
+      fail(CHECK_FROZEN, "the gated clock ran after done");
+
+  // gated clock pulses as wide as the high phase of clk
+  realtime gated_rise = 0.0;
+
+  always @(posedge dut.gated_clk) gated_rise = $realtime;
+
+  always @(negedge dut.gated_clk)
+    if (tracking && $realtime - gated_rise < 4.999)
+      fail(CHECK_RUNT, $sformatf("gated clock high for %0.3f ns only", $realtime - gated_rise));
+
+  // helpers
+  task automatic assert_reset();
+    rst_n = 1'b0;
+    #0.1;
+    if (tracking && (code !== 6'd32 || cal !== 1'b0 || done !== 1'b0))
+      fail(CHECK_RESET, $sformatf("0.1 ns after reset: code %0d cal %b done %b", code, cal, done));
+  endtask
+
+  // release 3 ns ahead of a rising edge
+  task automatic release_reset();
+    @(negedge clk);
+    #2;
+    rst_n = 1'b1;
+  endtask
+
+  task automatic stop_clock(input logic level);
+    if (level) @(posedge clk);
+    else @(negedge clk);
+    clock_running = 1'b0;
+  endtask
+
+  // clocks from release to done, with a limit by count
+  task automatic wait_done(output int clocks, output bit reached);
+    clocks  = 0;
+    reached = 1'b0;
+    while (!reached && clocks < WAIT_LIMIT) begin
+      @(posedge clk);
+      clocks++;
+      #0.001;
+      reached = done === 1'b1;
+    end
+    if (!reached)
+      fail(CHECK_TIMEOUT, $sformatf("no done within %0d clocks of the release", WAIT_LIMIT));
+    else if (clocks > DONE_LIMIT)
+      fail(CHECK_CLOCKS, $sformatf("done came %0d clocks after the release, over %0d", clocks,
+                                   DONE_LIMIT));
+  endtask
+
+  task automatic check_final(input bit exact);
+    int ideal, error;
+    ideal = ideal_code();
+    error = int'(code) - ideal;
+    if (exact && error != 0)
+      fail(CHECK_EXACT, $sformatf("code %0d, ideal %0d", code, ideal));
+    else if (error > 1 || error < -1)
+      fail(CHECK_FINAL, $sformatf("code %0d, ideal %0d", code, ideal));
+  endtask
+
+  task automatic hold_after_done();
+    @(negedge clk);
+    frozen_watch = 1'b1;
+    repeat (CLOCKS_AFTER_DONE) @(posedge clk);
+  endtask
+
+  task automatic begin_case(input string name);
+    tracking = 1'b0;
+    clock_running = 1'b1;
+    if (rst_n) begin
+      @(posedge clk);
+      #3;
+      rst_n = 1'b0;
+    end
+    repeat (2) @(posedge clk);
+    case_name = name;
+    failed_kinds = '0;
+    tracking = 1'b1;
+  endtask
+
+  task automatic end_case();
+    tracking = 1'b0;
+    frozen_watch = 1'b0;
+    scripted = 1'b0;
+  endtask
+
+  // when a case resets again, and what clk_cal does meanwhile
+  localparam int RESET_NONE = 0;
+  localparam int RESET_MID_SEARCH = 1;
+  localparam int RESET_AFTER_DONE = 2;
+  localparam int RESET_TWICE_AFTER_DONE = 3;
+
+  localparam int CLOCK_RUNNING = 0;
+  localparam int CLOCK_STOPPED_LOW = 1;
+  localparam int CLOCK_STOPPED_HIGH = 2;
+
+  // With clk_cal stopped, reset is asserted and released while it stays stopped.
+  task automatic reset_again(input int clock_state);
+    if (clock_state == CLOCK_RUNNING) begin
+      #3;
+      assert_reset();
+      repeat (2) @(posedge clk);
+      release_reset();
+    end else begin
+      stop_clock(clock_state == CLOCK_STOPPED_HIGH);
+      #3;
+      assert_reset();
+      #20;
+      rst_n = 1'b1;
+      #20;
+      clock_running = 1'b1;
+    end
+  endtask
+
+  task automatic finish_run(input real noise);
+    int clocks;
+    bit reached;
+    wait_done(clocks, reached);
+    if (reached) check_final(noise == 0.0);
+    hold_after_done();
+  endtask
+
+  // one calibration from reset, with a second reset in mid-search or after done
+  task automatic calibrate(input string name, input int target_code, input real fraction,
+                           input real scale, input real carry_steps, input real half_steps,
+                           input real noise, input int seed, input int reset_when,
+                           input int reset_edge, input int clock_state);
+    begin_case(name);
+    set_weights(scale, carry_steps);
+    half_shift = half_steps * weight[0];
+    offset = offset_for(target_code, fraction);
+    load_slicer(noise, seed);
+    runs++;
+
+    release_reset();
+    // stopping high takes one more rising edge
+    if (reset_when == RESET_MID_SEARCH) begin
+      repeat (clock_state == CLOCK_STOPPED_HIGH ? reset_edge - 1 : reset_edge) @(posedge clk);
+      reset_again(clock_state);
+    end
+    finish_run(noise);
+
+    if (reset_when == RESET_AFTER_DONE || reset_when == RESET_TWICE_AFTER_DONE) begin
+      reset_again(clock_state);
+      finish_run(noise);
+    end
+    if (reset_when == RESET_TWICE_AFTER_DONE) begin
+      reset_again(clock_state);
+      finish_run(noise);
+    end
+    end_case();
+  endtask
+
+  // calibration with the offset beyond the trim reach
+  task automatic calibrate_outside(input string name, input int side, input real scale,
+                                   input real half_steps, input real noise, input int seed);
+    begin_case(name);
+    set_weights(scale, 0.0);
+    half_shift = half_steps * weight[0];
+    offset = offset_outside(side);
+    load_slicer(noise, seed);
+    runs++;
+    release_reset();
+    finish_run(noise);
+    end_case();
+  endtask
+
+  // scripted decisions in place of the slicer
+  task automatic directed(input string name, input logic [7:0] step0, input logic [7:0] step1,
+                          input logic [7:0] step2, input logic [7:0] step3,
+                          input logic [7:0] step4, input logic [7:0] step5);
+    int clocks;
+    bit reached;
+    begin_case(name);
+    script_steps[0] = step0;
+    script_steps[1] = step1;
+    script_steps[2] = step2;
+    script_steps[3] = step3;
+    script_steps[4] = step4;
+    script_steps[5] = step5;
+    for (int step = 0; step < 6; step++)
+      script_code[5-step] = ones_in(script_steps[step][6:0]) >= 4;
+    slicer.delay_ns = case_delay;
+    slicer.noise_rms = 0.0;
+    scripted = 1'b1;
+    runs++;
+    scripted_runs++;
+    release_reset();
+    wait_done(clocks, reached);
+    if (reached && code !== script_code)
+      fail(CHECK_SCRIPT, $sformatf("code %0d, the script's %0d", code, script_code));
+    hold_after_done();
+    end_case();
+  endtask
+
+  // directed steps of exactly three and exactly four ones in seven
+  task automatic directed_set(input string tag);
+    directed({tag, " three ones every step, settling decision high"}, 8'b1_1110000,
+             8'b1_0000111, 8'b1_1010100, 8'b1_0101010, 8'b1_1000011, 8'b1_0011100);
+    directed({tag, " four ones every step, settling decision low"}, 8'b0_1111000, 8'b0_0001111,
+             8'b0_1010101, 8'b0_0110110, 8'b0_1100011, 8'b0_1011010);
+    directed({tag, " three and four ones in turn"}, 8'b1_0111000, 8'b0_0011110, 8'b1_1001001,
+             8'b0_1100110, 8'b1_0010101, 8'b0_1110001);
+    directed({tag, " four and three ones in turn"}, 8'b0_1101100, 8'b1_0001101, 8'b0_1000111,
+             8'b1_0110100, 8'b0_0101011, 8'b1_1100000);
+  endtask
+
+  task automatic directed_extremes(input string tag);
+    directed({tag, " no ones after a high settling decision, all ones after a low one"},
+             8'b1_0000000, 8'b0_1111111, 8'b1_0000000, 8'b0_1111111, 8'b0_1111111, 8'b1_0000000);
+  endtask
+
+  // corner sets: trim reach, noise and clock to q of the transistor runs
+  real corner_scale[3];
+  real corner_noise[3];
+  real corner_delay[3];
+  string corner_name[3];
+
+  initial begin
+    corner_name[0] = "tt";
+    corner_scale[0] = 1.0;
+    corner_noise[0] = 190e-6;
+    corner_delay[0] = 0.602;
+    corner_name[1] = "ss_cold";
+    corner_scale[1] = 26.6 / 29.6;
+    corner_noise[1] = 172e-6;
+    corner_delay[1] = 0.834;
+    corner_name[2] = "ff_hot";
+    corner_scale[2] = 32.8 / 29.6;
+    corner_noise[2] = 219e-6;
+    corner_delay[2] = 0.492;
+  end
+
+  int carry_codes[8] = '{0, 15, 16, 31, 32, 47, 48, 63};
+
+  // half cells of either sign, up to a whole step; the ideal follows them
+  real half_steps_set[4] = '{-0.475, 0.0, 0.5, 1.0};
+  real fraction_set[3] = '{0.2, 0.5, 0.8};
+
+  // every check at one decision delay
+  task automatic delay_suite(input real delay, input int seed_base);
+    string tag;
+    int    failed_before;
+    case_delay = delay;
+    claimed = delay < 5.0;
+    failed_before = claimed ? failures : unclaimed_failures;
+    tag = $sformatf("delay %0.2f ns", delay);
+    for (int index = 0; index < 8; index++)
+      calibrate($sformatf("%s code %0d", tag, carry_codes[index]), carry_codes[index], 0.5, 1.0, 0.0,
+                -0.475, 190e-6, seed_base + index, RESET_NONE, 0, CLOCK_RUNNING);
+    calibrate_outside({tag, " offset above the reach"}, 1, 1.0, -0.475, 190e-6, seed_base + 8);
+    calibrate_outside({tag, " offset below the reach"}, -1, 1.0, -0.475, 190e-6, seed_base + 9);
+    calibrate({tag, " code 37, reset in mid-search"}, 37, 0.5, 1.0, 0.0, -0.475, 190e-6,
+              seed_base + 10, RESET_MID_SEARCH, 27, CLOCK_RUNNING);
+    calibrate({tag, " code 26, reset after done"}, 26, 0.5, 1.0, 0.0, -0.475, 190e-6, seed_base + 11,
+              RESET_AFTER_DONE, 0, CLOCK_RUNNING);
+    calibrate({tag, " code 21 without noise"}, 21, 0.5, 1.0, 0.0, -0.475, 0.0, seed_base + 12,
+              RESET_NONE, 0, CLOCK_RUNNING);
+    directed({tag, " three ones every step"}, 8'b1_1110000, 8'b1_0000111, 8'b1_1010100,
+             8'b1_0101010, 8'b1_1000011, 8'b1_0011100);
+    directed({tag, " four ones every step"}, 8'b0_1111000, 8'b0_0001111, 8'b0_1010101,
+             8'b0_0110110, 8'b0_1100011, 8'b0_1011010);
+    if (!claimed)
+      $display({"info: decision delay %0.2f ns is beyond half the clk_cal period, which the logic ",
+                "does not claim to serve: %0d checks failed, not counted"}, delay,
+               unclaimed_failures - failed_before);
+    claimed = 1'b1;
+  endtask
+
+  int reset_edges[9] = '{1, 2, 3, 4, 10, 11, 26, 42, 49};
+
+  string clock_state_name[3] = '{"clk_cal running", "clk_cal stopped low", "clk_cal stopped high"};
+
+  // The logic takes q on the rising edge, half a period after the deciding edge, so it
+  // claims decision delays below 5 ns only. From 5 ns on, each decision reaches the
+  // logic a clock late. The dropped settling decision hides that from the model runs,
+  // but the directed steps then shift by one decision.
+  real claimed_delays[14] = '{0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.6, 2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 4.9};
+  real unclaimed_delays[8] = '{5.0, 5.1, 6.0, 7.0, 8.0, 9.0, 9.9, 10.0};
+
+  initial begin
+    int  seed;
+    real scale;
+    #1;
+    rst_n = 1'b0;
+    seed = 1;
+
+    // whole trim range at tt, every code, with typical weights and with weights of half
+    // their size, where the noise is twice as large against a step
+    case_delay = corner_delay[0];
+    for (int half_size = 0; half_size < 2; half_size++) begin
+      scale = half_size ? 0.5 : 1.0;
+      for (int target = 0; target < 64; target++) begin
+        calibrate($sformatf("tt weights x%0.1f, code %0d, fraction %0.2f, half shift %0.3f steps",
+                            scale, target, fraction_set[target%3], half_steps_set[target%4]),
+                  target, fraction_set[target%3], scale, 0.0, half_steps_set[target%4],
+                  corner_noise[0], seed, RESET_NONE, 0, CLOCK_RUNNING);
+        seed++;
+      end
+
+      // carries and range ends, near both neighbours
+      for (int index = 0; index < 8; index++) begin
+        calibrate($sformatf("tt weights x%0.1f, carry code %0d, fraction 0.05", scale,
+                            carry_codes[index]), carry_codes[index], 0.05, scale, 0.0, -0.475,
+                  corner_noise[0], seed, RESET_NONE, 0, CLOCK_RUNNING);
+        calibrate($sformatf("tt weights x%0.1f, carry code %0d, fraction 0.95", scale,
+                            carry_codes[index]), carry_codes[index], 0.95, scale, 0.0, -0.475,
+                  corner_noise[0], seed + 1, RESET_NONE, 0, CLOCK_RUNNING);
+        seed += 2;
+      end
+
+      // offsets beyond the reach on both sides
+      for (int index = 0; index < 4; index++) begin
+        calibrate_outside($sformatf("tt weights x%0.1f, offset above the reach, half shift %0.3f steps",
+                                    scale, half_steps_set[index]), 1, scale, half_steps_set[index],
+                          corner_noise[0], seed);
+        calibrate_outside($sformatf("tt weights x%0.1f, offset below the reach, half shift %0.3f steps",
+                                    scale, half_steps_set[index]), -1, scale, half_steps_set[index],
+                          corner_noise[0], seed + 1);
+        seed += 2;
+      end
+    end
+
+    // slow and fast corner sets
+    for (int corner = 1; corner < 3; corner++) begin
+      case_delay = corner_delay[corner];
+      for (int index = 0; index < 8; index++) begin
+        calibrate($sformatf("%s code %0d", corner_name[corner], carry_codes[index]),
+                  carry_codes[index], fraction_set[index%3], corner_scale[corner], 0.0, -0.475,
+                  corner_noise[corner], seed, RESET_NONE, 0, CLOCK_RUNNING);
+        seed++;
+      end
+    end
+
+    // carry error at 31/32, a wider and a narrower step
+    case_delay = corner_delay[0];
+    calibrate("tt carry 31/32 wide by 0.3 step, code 31", 31, 0.5, 1.0, 0.3, -0.475, corner_noise[0],
+              seed, RESET_NONE, 0, CLOCK_RUNNING);
+    calibrate("tt carry 31/32 wide by 0.3 step, code 32", 32, 0.5, 1.0, 0.3, -0.475, corner_noise[0],
+              seed + 1, RESET_NONE, 0, CLOCK_RUNNING);
+    calibrate("tt carry 31/32 narrow by 0.3 step, code 31", 31, 0.5, 1.0, -0.3, -0.475,
+              corner_noise[0], seed + 2, RESET_NONE, 0, CLOCK_RUNNING);
+    calibrate("tt carry 31/32 narrow by 0.3 step, code 32", 32, 0.5, 1.0, -0.3, -0.475,
+              corner_noise[0], seed + 3, RESET_NONE, 0, CLOCK_RUNNING);
+    seed += 4;
+
+    // without noise the search must end on the ideal
+    for (int index = 0; index < 8; index++)
+      calibrate($sformatf("tt without noise, code %0d", carry_codes[index]), carry_codes[index], 0.5,
+                1.0, 0.0, half_steps_set[index%4], 0.0, seed, RESET_NONE, 0, CLOCK_RUNNING);
+    calibrate_outside("tt without noise, offset above the reach", 1, 1.0, -0.475, 0.0, seed);
+    calibrate_outside("tt without noise, offset below the reach", -1, 1.0, -0.475, 0.0, seed);
+
+    // resets in mid-search, on and around step boundaries, and after done, each with
+    // clk_cal running, stopped low and stopped high
+    for (int clock_state = 0; clock_state < 3; clock_state++) begin
+      for (int index = 0; index < 9; index++) begin
+        calibrate($sformatf("tt code 44, reset %0d clocks after release, %s", reset_edges[index],
+                            clock_state_name[clock_state]), 44, 0.5, 1.0, 0.0, -0.475,
+                  corner_noise[0], seed, RESET_MID_SEARCH, reset_edges[index], clock_state);
+        seed++;
+      end
+      calibrate($sformatf("tt code 19, reset after done, %s", clock_state_name[clock_state]), 19,
+                0.5, 1.0, 0.0, -0.475, corner_noise[0], seed, RESET_AFTER_DONE, 0, clock_state);
+      calibrate($sformatf("tt code 50, two resets after done, %s", clock_state_name[clock_state]),
+                50, 0.5, 1.0, 0.0, -0.475, corner_noise[0], seed + 1, RESET_TWICE_AFTER_DONE, 0,
+                clock_state);
+      seed += 2;
+    end
+
+    // directed steps at the typical delay
+    directed_set("tt scripted,");
+    directed_extremes("tt scripted,");
+
+    // decision delay across the clk_cal period
+    for (int index = 0; index < 14; index++) delay_suite(claimed_delays[index], 1000 + 100 * index);
+    for (int index = 0; index < 8; index++) delay_suite(unclaimed_delays[index], 3000 + 100 * index);
+
+    $display({"%0d calibrations, %0d of them on scripted decisions; %0d failed checks at ",
+              "unclaimed delays, not counted"}, runs, scripted_runs, unclaimed_failures);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,90 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+
+import model_bench  # noqa: E402
+from model_bench import BenchError, bit_weights, expand, figures  # noqa: E402
+
+
+def thresholds(weights, offset=1.3e-3):
+    """Thresholds of an ideal DAC with the given bit weights, code 32 at offset."""
+    def at(code):
+        return offset + sum(((code >> bit) & 1) * weight for bit, weight in enumerate(weights)) - weights[5]
+    return {code: at(code) for code in (32, 33, 34, 36, 40, 48, 31, 0, 63)}
+
+
+def test_weights_known_answer():
+    weights = [0.93e-3, 1.87e-3, 3.75e-3, 7.48e-3, 14.95e-3, 30.2e-3]
+    assert bit_weights(thresholds(weights)) == pytest.approx(weights, abs=1e-12)
+
+
+def test_weights_of_unequal_bits_keep_their_order():
+    # bit 5 short by eight units, as in the planted trim fault
+    weights = [1e-3, 2e-3, 4e-3, 8e-3, 16e-3, 24e-3]
+    found = bit_weights(thresholds(weights))
+    assert found[5] == pytest.approx(24e-3)
+    assert found[4] == pytest.approx(16e-3)
+
+
+def test_weights_refuse_a_falling_threshold():
+    weights = [1e-3, 2e-3, 4e-3, 8e-3, 16e-3, 32e-3]
+    swapped = {code: -value for code, value in thresholds(weights).items()}
+    with pytest.raises(BenchError):
+        bit_weights(swapped)
+
+
+def test_figures_read_printed_lines():
+    values = figures("threshold_mv_32 = -2.655\nnoise\ndc_gain = 7.26147\ncode = 37\n", "test")
+    assert values == {"threshold_mv_32": -2.655, "dc_gain": 7.26147, "code": 37.0}
+
+
+def test_figures_refuse_a_log_without_any():
+    with pytest.raises(BenchError):
+        figures("Error: no such vector\n", "test")
+
+
+def test_need_refuses_a_missing_or_nan_figure():
+    with pytest.raises(BenchError):
+        model_bench.need({"a": 1.0}, ["a", "b"], "test")
+    with pytest.raises(BenchError):
+        model_bench.need({"a": float("nan")}, ["a"], "test")
+
+
+def test_expand_inlines_project_includes(tmp_path):
+    (tmp_path / "inner.inc").write_text("rload out 0 1k\n.model x d_cosim sim_args=[\"$ROOT/a.vvp\"]\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include inner.inc\n.end\n")
+    text = expand(deck)
+    assert "rload out 0 1k" in text
+    assert "$ROOT" not in text and str(model_bench.ROOT) in text
+
+
+def test_expand_refuses_a_missing_include(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include missing.inc\n.end\n")
+    with pytest.raises(BenchError):
+        expand(deck)
+
+
+def test_overdrive_delays_known_answer():
+    # four decisions a level, alternating, the levels 0.4 mV off centre; the delay falls
+    # by 0.1 ns a decade of overdrive, and q rising is 20 ps slower than falling
+    levels = np.repeat([20, 10, 5, 2, 1], 4) * 1e-3
+    sides = np.tile([1, -1, 1, -1], 5)
+    overdrive = sides * levels + 0.4e-3
+    delays = (0.6 - 0.1 * np.log10(np.abs(overdrive) / 5e-3) + 0.02 * (sides > 0)) * 1e-9
+    steps = np.repeat(np.arange(5), 4)
+    found = model_bench.overdrive_delays(steps, overdrive, delays)
+    assert found["delay_ns_5mv"] == pytest.approx(0.62, abs=2e-3)
+    assert found["delay_ns_1mv"] == pytest.approx(0.6 + 0.1 * np.log10(5) + 0.02, abs=2e-3)
+    assert found["delay_ns_20mv"] < found["delay_ns_5mv"] < found["delay_ns_1mv"]
+
+
+def test_overdrive_delays_refuse_a_missing_side():
+    levels = np.repeat([20, 10, 5, 2, 1], 4) * 1e-3
+    with pytest.raises(BenchError):
+        model_bench.overdrive_delays(np.repeat(np.arange(5), 4), levels, np.full(20, 0.6e-9))

@@ -160,9 +160,11 @@ signoff/pending the verdict is SIGNOFF OPEN, and the slicer is not signed off.
 | layout/ | Magic Tcl scripts of the drawn cells (preamp, StrongARM, SR latch); `make layout` writes build/layout/CELL.gds |
 | spice/ | slicer.spice, the hand-written analog top |
 | rtl/ | Calibration logic |
+| model/ | Real-number model of the slicer, the model bench (model_bench.py with its decks and testbench), and the logic's self-checking bench and reset test |
+| flow/ | Stock OpenROAD flow of the logic: configuration, constraints and run script |
 | benches/ | ngspice decks and their Python post scripts |
 | meas/ | Measurement code: waveform reader, threshold finder, delay, deck parameters |
 | signoff/ | Sign-off configurations of the slicer and of each drawn cell, the locked limits copies and the pending list |
 | crossings/ | The sign-off configuration with the crossing corners added, for `make crossings` |
 | tests/ | Python tests, cases/ with make_cases.py, which writes their waveform cases there at test time, and faults/ with the planted faults |
-| doc/ | Design review, design notes, crossings, ripple sweep and plots |
+| doc/ | Datasheet, design review, design notes, crossings, ripple sweep and plots |

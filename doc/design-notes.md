@@ -203,3 +203,29 @@ its reader did not take ngspice's `c ? a : b`, so the first run with the lead pi
 by the supply failed in every sample. The reader now turns a conditional into Python's
 own, and its tests cover a nested conditional at three supplies and one without its
 else branch.
+
+## The preamp's balance point is not the slicer's threshold
+
+The model's offset was first to be the input at which the preamp outputs cross at
+code 32, read by a DC sweep in the block run. On the second mismatch sample at tt
+that point was -2.66 mV, while the whole slicer switched at -4.50 mV, because the
+StrongARM's own offset reaches the input divided by the preamp gain. The model bench
+now reads the offset from a transient ramp on the block deck, with the StrongARM
+deciding, and takes only differences from the DC sweeps (each bit's weight and the half
+shift), which the StrongARM does not move. The runs are the model bench at tt with two
+samples (signoff sim).
+
+## Fine ramp of the block deck
+
+The model's fine ramp steps the input by 0.0125 mV a decision, and near the threshold
+the decisions changed sign 11 times over 0.14 mV, since the latch and the StrongARM's
+kickback carry some memory from one decision to the next. The threshold finder's band
+for that ramp is 0.4 mV, as in the calibrate bench's fine ramp, and the threshold is
+read in the middle of the band.
+
+## Delay groups of the overdrive steps
+
+The model bench takes clock to q at 20, 10, 5, 2 and 1 mV of overdrive, and its first
+grouping took every decision within half a level of each level. The 10 mV group then
+held the 5 mV decisions too and printed their longer delay. Each group now takes only
+decisions within a quarter of its level.
