@@ -4,15 +4,15 @@ Design review
 The plan of the slicer was reviewed before any circuit was drawn, and reviewed
 again later by reading the plan against the specification. The table keeps each
 finding with its failing case, its severity, the fix that went into the design and
-the run that covers it. A run marked *later* does not exist yet. Where it belongs to
-a part not built yet (the model, the logic bench, the flow), that part's rows stand in
-the pending list of the sign-off configuration. The figures of the failing cases and
-fixes are the review's own calculations on the plan, not simulations. The figures in
-the last column were simulated on 2026-12-25 by the command that the entry names. Where
-an entry says the drawn core is extracted, the preamp, StrongARM and SR latch come
-from their layouts and the other blocks from their schematics with estimated wire
-loads. The other figures are from the schematic with estimated wire loads, before the
-core was drawn. None is from the model.
+the run that covers it. The figures of the failing cases and fixes are the review's
+own calculations on the plan, not simulations. The figures in the last column were
+simulated on 2026-12-25 by the command that the entry names. The sign-off run is
+`signoff run signoff/slicer.toml` in `.ci/run` on a clean clone, with every part of
+the slicer built. Where an entry says the drawn core is extracted, the preamp,
+StrongARM and SR latch come from their layouts and the other blocks from their
+schematics with estimated wire loads. The other transistor figures are from the
+schematic with estimated wire loads, before the core was drawn. Figures named as the
+model's come from the real-number model.
 
 .. list-table::
    :header-rows: 1
@@ -81,17 +81,30 @@ core was drawn. None is from the model.
      - The model bench compared two different mismatch draws, since ngspice draws
        mismatch in netlist order.
      - serious
-     - The model takes its offset from the raw-threshold ramp of the same
-       whole-slicer run.
-     - model at tt, seed 1, is *later*.
+     - The model's block deck instantiates the same cells in the same order as
+       the whole slicer, so it draws the same mismatch, and shows it by the bias
+       point and the coarse raw threshold read both ways. The offset comes from a
+       fine ramp on that deck (0.0125 mV a decision).
+     - The model bench (model/model_bench.py) runs one calibration of the whole
+       slicer and a block deck with the same cells in the same order at each corner
+       and sample. In the sign-off run at tt, sample 1, the whole slicer's coarse raw
+       threshold was 1.503 mV and the block deck's 1.503 mV, the bias diode voltages
+       agreed to 0.0001 uV, the block deck's fine reading of the offset was 1.703 mV,
+       and both codes were 30. The model's code matched the transistors' in all six
+       runs (code_error 0 at tt, ss_cold and ff_hot, two samples each).
    * - R7
      - q was registered on the clock edge that starts the next decision, inside
        the window where q changes.
      - minor
      - q registered half a period after the decision. C3 below moved this to the
        rising edge.
-     - calibrate and slice run the registered logic. The flow's slack with input
-       delays on q and the logic bench with the decision delay swept are *later*.
+     - The flow (flow/run.sh) takes q 1.0 ns (maximum) and 0.3 ns (minimum) after
+       the falling edge of clk_cal into the rising-edge registers, and in the
+       sign-off run gave 1.684 ns of setup slack at the slow corner and 0.200 ns of
+       hold slack at the fast one, with a 5% derate. The logic bench swept the
+       model's decision delay from 0.2 to 4.9 ns with no failed check. From 5 ns on,
+       q reaches the logic a clock late, which it does not claim to serve, and the
+       bench prints those delays' 16 failed directed-step checks as information.
    * - R8
      - A reset after done, with the clock stopped, could not restart a
        synchronously reset search, and a reset in mid-search could send a runt
@@ -99,9 +112,14 @@ core was drawn. None is from the model.
      - minor
      - Asynchronous reset, and the clock gate is enabled whenever done or rst_n is
        low. Decisions in the first clock after a mode change are ignored.
-     - calibrate and slice use the asynchronous reset. The logic bench and the
-       Icarus reset test with a reset after done and one in mid-search are
-       *later*.
+     - The logic bench restarts the search after resets in mid-search and after
+       done, with clk_cal running, stopped low and stopped high, and had no failed
+       check in the sign-off run. The Icarus reset test (model/slicer_cal_reset_tb.sv)
+       found no unknown output from any assertion of reset on, after power-up with
+       clk_cal running, held low or held high. After a power-up with clk_cal held
+       high the logic's gated clock stays unknown until clk_cal first falls, since
+       the clock gate's latch has no reset, while the flip-flops are held in reset.
+       The test prints those samples apart, and they are not outputs.
    * - C1
      - Temperature alone uses the gm1 allowance of 1.26 (about 12% up at -20 C and
        11% down at 85 C), and the carry term was under-counted: with a 1.3 step
@@ -147,8 +165,8 @@ core was drawn. None is from the model.
      - Both clocks sample on the falling edge, as the port table states. q is
        registered on the rising edge of clk_cal, and preamp_ac holds the
        StrongARM clock high.
-     - calibrate and slice, with the rising-edge register. The flow's
-       constraints on q are *later*.
+     - calibrate and slice, with the rising-edge register. The flow's constraints
+       take q from the falling edge into the rising-edge registers (R7).
    * - R9
      - preamp_ac read the operating point and each device's gm and gds by device
        name, and an extracted netlist renumbers its devices, so every run on the
@@ -168,8 +186,9 @@ core was drawn. None is from the model.
      - serious
      - Bit 5 drawn with 24 units, which takes the reach to about 21 mV at ss_cold,
        caught by trim_range.
-     - The fault entry comes with the model, which is not built yet, and stands in
-       the pending list as fault_circuit_model.
+     - The fault entry trim_bit5_24_units of the slicer's configuration. In the
+       sign-off run trim_range caught it at 20.6 mV at ss_cold (25.4 mV at the
+       best corner), and the model bench takes bit 5's weight from its own carry.
    * - R11
      - A cross-coupled load as wide as the diode takes T only to about 0.82 to 0.84,
        so neither the stability nor the hysteresis row catches it, but it leaves G
@@ -189,15 +208,19 @@ core was drawn. None is from the model.
      - The logic bench compares every step's keep or clear with a reference
        search fed the same decisions, with directed steps of exactly three and
        four ones.
-     - The logic bench and the fault entry fault_logic come with the logic bench,
-       which is not built yet, and stand in the pending list.
+     - The logic bench compares every step with a reference search and runs directed
+       steps of exactly three and four ones in seven. The fault entry
+       majority_of_three of the slicer's configuration gave it 52 failed checks in
+       the sign-off run, where the final codes all stayed within one code of the
+       ideal.
    * - R13
      - The CI time rested on two figures that disagreed, and the next steps add
        about 3900 CPU-s.
      - moderate
      - Faults aimed at short rows only. The wall time is measured on a clean clone
        with nothing else running, and recorded once.
-     - The circuit fault reran only preamp_bandwidth, and the layout fault only
-       the preamp's LVS. The sign-off run of the slicer with the drawn core
-       extracted took 17 minutes on 4 cores (66 CPU-minutes), and make check in
-       .ci/run took 556 s on a clean clone on 8 cores with nothing else running.
+     - The faults reran only preamp_bandwidth, trim_range, the logic bench and the
+       preamp's LVS (28 s for the slicer's three). With every part built (the model
+       bench at three corners and two samples, the logic bench, the flow and four
+       faults), make check in .ci/run took 831 s on a clean clone on 8 cores with
+       nothing else running, against 556 s before the model, logic bench and flow.

@@ -21,19 +21,20 @@ figure is the residual input offset after calibration, at most 1.5 mV.
 
 ## Results
 
-The preamp, the StrongARM and the SR latch are drawn in Magic, and every figure below
-is from their extracted layouts (capacitance only), with the bias, input switches, trim
-DAC and clock select on their schematics and estimated wire loads between the blocks.
-The figures are from the run of `signoff run signoff/slicer.toml` in `.ci/run` on a
-clean clone on 2026-12-25.
-Where a row has mismatch samples the figure is the worst over them (six samples for
-the offsets and calibration clocks, two for the supply shift, ten for stability and
-hysteresis). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and
-C) and ff_hot (ff, 1.98 V, 85 C, low R and C). The verdict of that run was SIGNOFF
-OPEN: 12 of 18 rows passed, and the six that failed are the rows of the model, the
-logic bench and the logic's flow, which are not built yet and stand in
-signoff/pending. Its table labels every row "met on the schematic", because four of
-the seven blocks in each bench have no layout.
+The [datasheet](doc/datasheet.md) gives the slicer's ports, operating conditions,
+calibration sequence and electrical characteristics, with plots.
+
+The preamp, the StrongARM and the SR latch are drawn in Magic, and every transistor
+figure below is from their extracted layouts (capacitance only), with the bias, input
+switches, trim DAC and clock select on their schematics and estimated wire loads
+between the blocks. The figures are from the run of `signoff run signoff/slicer.toml`
+in `.ci/run` on a clean clone on 2026-12-25, which ended SIGNOFF PASS with all 18
+rows met. Where a row has mismatch samples the figure is the worst over them (six
+samples for the offsets and calibration clocks, two for the supply shift and the
+model, ten for stability and hysteresis). The corners are tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+signoff's table labels the transistor rows "met on the schematic", because four of
+the seven blocks in each bench have no layout, and the logic's rows "configured".
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
@@ -51,11 +52,22 @@ the seven blocks in each bench have no layout.
 | Hysteresis, mV | at most 0.5 | 0 | 0 | 0 | extracted core |
 | Trim range, mV | at least 25 | 29.6 | 26.6 | 32.8 | extracted core |
 | Input-referred noise, uV rms (estimate from .noise, no limit) | | 190 | 172 | 219 | extracted core |
+| Code of the model against the transistors, codes | at most 1 | 0 | 0 | 0 | model and extracted core |
+| Model draws within 1.5 mV, % (500 a sample) | at least 99 | 100 | 100 | 100 | model |
+| Failed checks of the logic bench | 0 | 0 | | | RTL and model |
+| Unknown outputs after reset | 0 | 0 | | | RTL |
+| Setup slack at the slow corner, ns | at least 0 | 1.684 | | | routed logic |
+| Hold slack at the fast corner, ns | at least 0 | 0.200 | | | routed logic |
+| Routing violations | 0 | 0 | | | routed logic |
 
 The offsets are read with a threshold search of 0.05 mV resolution, so they come
-in steps of 0.05 mV. The yield of the model is not measured yet. Clock to q splits
-into 0.195 ns of clock select, 0.454 ns of StrongARM and 0.190 ns of latch at
-ss_cold.
+in steps of 0.05 mV. Clock to q splits into 0.195 ns of clock select, 0.454 ns of
+StrongARM and 0.190 ns of latch at ss_cold. The logic's rows are judged once, at no
+transistor corner: the flow times the kit's ss 100 C 1.60 V and ff -40 C 1.95 V
+Liberty with a 5% derate. The planted faults (a cross-coupled load as wide as the
+diode, bit 5 of the trim drawn with 24 units, a majority of three in seven in the
+logic, and an untapped well in the preamp's layout) were each caught by their row in
+the same run.
 
 Each drawn cell also has a configuration of its own (signoff/preamp.toml,
 signoff/strongarm.toml, signoff/srlatch.toml), which checks DRC in KLayout's deck and
@@ -86,16 +98,8 @@ not pair are in [Crossings of the specification's ranges](doc/crossings.md)
 (`make crossings`), the review's cases in the [Design review](doc/design_review.rst),
 the design failures met on the way in the [Design notes](doc/design-notes.md), and the
 sweep of the ripple edge behind the supply row in
-[Ripple sweep of the supply bench](doc/ripple-sweep.md). The ripple sweep was run on
-the schematic before the core was drawn and has not been run again on the extracted
-core.
-
-## Not built yet
-
-The real-number model and its yield run, the logic's self-checking bench and Icarus
-reset test, the OpenROAD flow of the logic, the planted faults of the model and the
-logic, and the datasheet. The rows and parts that these leave open stand in
-signoff/pending.
+[Ripple sweep of the supply bench](doc/ripple-sweep.md), run on the schematic and
+again with the drawn core extracted.
 
 ## Ports
 
@@ -137,12 +141,22 @@ extracted netlist renumbers its devices:
 
     signoff sim signoff/slicer.toml preamp_op --corner tt --schematic
 
+The logic's bench and reset test, and its OpenROAD flow, also run alone, and the
+model bench at one corner through signoff:
+
+    make logic
+    make flow
+    signoff sim signoff/slicer.toml model --corner tt --samples 2
+
+The datasheet's plots are drawn from the out folder of a whole sign-off run of the
+slicer with `make datasheet-plots RUN=build/signoff/slicer` (matplotlib in build/venv).
+
 `.ci/run` installs what the project uses and then runs `make check`. On a clean
 clone with an empty HOME, on a machine of 8 cores with nothing else running,
-`make check` took 556 s of wall time on 2026-12-25, as .ci/run printed it after the
-installs. The slicer's spec check took 525 s of it and ended SIGNOFF OPEN with 12 of
-18 rows passed (the results above), and the three drawn cells' configurations ended
-SIGNOFF PASS in about 15 s each.
+`make check` took 831 s of wall time on 2026-12-25, as .ci/run printed it after the
+installs. The slicer's spec check took 774 s of it and its faults check 28 s, and it
+ended SIGNOFF PASS with all 18 rows met (the results above). The three drawn cells'
+configurations ended SIGNOFF PASS too.
 
 ## Sign-off
 
@@ -150,7 +164,8 @@ The project needs `signoff`, the sign-off command of this machine kind, which
 runs the benches at the corners of the locked limits (signoff/slicer.limits.toml,
 an equal copy of the locked file) and judges every row. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. While rows and parts stand in
-signoff/pending the verdict is SIGNOFF OPEN, and the slicer is not signed off.
+signoff/pending the verdict is SIGNOFF OPEN, and the slicer is not signed off. The
+pending list is empty of rows now.
 
 ## Layout of the repository
 

@@ -229,3 +229,21 @@ The model bench takes clock to q at 20, 10, 5, 2 and 1 mV of overdrive, and its 
 grouping took every decision within half a level of each level. The 10 mV group then
 held the 5 mV decisions too and printed their longer delay. Each group now takes only
 decisions within a quarter of its level.
+
+## Same draw, read two ways
+
+The model bench first proved that its block deck drew the same mismatch as the whole
+slicer by the coarse raw threshold alone, which agreed to 0.0001 mV at tt and ff_hot.
+At ss_cold both samples differed by exactly one step of the coarse ramp (0.5 mV),
+because a decision within about 0.1 mV of the threshold falls either way with the two
+decks' different time steps. The bench now compares the bias diodes' voltages at the
+transient's operating point, which agreed to 0.001 uV on both ss_cold samples, and
+allows the coarse thresholds one ramp step.
+
+## Extended delay at 1 mV
+
+With the overdrive steps up to half a coarse step off the fine threshold, the 1 mV
+level of one side can sit at 1.4 mV, so the bench extends each side's delay from its
+two smallest levels. The first version took two decisions of the same level as those
+two points, and the near-zero spacing gave 8.7 ns at ss_cold. Each side now averages
+its decisions into one point a level before it interpolates or extends.
