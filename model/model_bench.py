@@ -1,4 +1,4 @@
-"""Model bench: the real-number model's parameters from block runs, its code against the transistors', and its yield."""
+"""Real-number model against the transistors: its parameters, code and yield."""
 import math
 import os
 import re
