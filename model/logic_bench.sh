@@ -40,7 +40,7 @@ bench() {
 "
 }
 
-bench slicer_cal_tb failures $rtl model/slicer_model.sv model/slicer_cal_tb.sv
-bench slicer_cal_reset_tb unknown_outputs $rtl model/slicer_model.sv model/slicer_cal_reset_tb.sv
+bench slicer_cal_tb failures $rtl model/slicer_model.sv model/data_input.sv model/slicer_cal_tb.sv
+bench slicer_cal_reset_tb unknown_outputs $rtl model/slicer_model.sv model/data_input.sv model/slicer_cal_reset_tb.sv
 printf '%s' "$results"
 exit $status

@@ -11,6 +11,7 @@ import numpy as np
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
+from meas.deck import DeckError, read_params  # noqa: E402
 from meas.delay import DelayError, clock_to_output  # noqa: E402
 from meas.threshold import ThresholdError, find_threshold  # noqa: E402
 from meas.waveform import read_raw, vector  # noqa: E402
@@ -22,11 +23,10 @@ YIELD_DRAWS = 500
 OFFSET_SPAN = 25e-3
 RESIDUAL_LIMIT = 1.5e-3
 UNITS = 64
-COARSE_STEP_MV = 0.5
 SAME_BIAS_V = 10e-6
 BIAS_NODES = ("vbn", "vbn_trim", "vcas")
+CODES = (32, 33, 34, 36, 40, 48, 31, 0, 63)
 LEVELS_MV = (20, 10, 5, 2, 1)
-FCLK = 400e6
 
 
 class BenchError(Exception):
@@ -120,15 +120,19 @@ def blocks(folder, raw_center, vdd):
     """Trim weights, gain, half shift, noise and delay, from the same cells in the same order."""
     deck = write_deck(folder, ROOT / "model" / "blocks.sp", {"raw_center": raw_center})
     values = figures(ngspice(deck), "blocks")
-    codes = [32, 33, 34, 36, 40, 48, 31, 0, 63]
-    need(values, [f"threshold_mv_{code}" for code in codes] + ["dc_gain", "half_shift_mv", "noise_uv",
+    need(values, [f"threshold_mv_{code}" for code in CODES] + ["dc_gain", "half_shift_mv", "noise_uv",
                                                               "trim_source_v"], "blocks")
+    try:
+        params = read_params(deck)
+    except DeckError as error:
+        raise BenchError(f"blocks: {error}") from None
+    coarse_decisions = (params["t_raw1"] - params["t_raw0"]) * params["fclk"]
+    values["coarse_step_mv"] = 1e3 * 2 * params["raw_span"] / coarse_decisions
 
     waves = read_raw(folder / "blocks.raw")
     time = waves["time"]
     clock, q = vector(waves, "v(clk_data)"), vector(waves, "v(q)")
     inp, inn = vector(waves, "v(inp)"), vector(waves, "v(inn)")
-    params = {"t_raw0": 20e-9, "t_raw1": 320e-9, "t_fine0": 335e-9, "t_fine1": 635e-9, "t_steps": 640e-9}
     try:
         values["raw_coarse_mv"] = 1e3 * find_threshold(time, clock, q, inp, inn, vdd=vdd,
                                                         t_start=params["t_raw0"], t_stop=params["t_raw1"])
@@ -142,10 +146,11 @@ def blocks(folder, raw_center, vdd):
 
     # clock to q at each overdrive step, against the fine threshold
     try:
-        edges, delays = clock_to_output(time, clock, q, vdd, params["t_steps"], params["t_steps"] + 50e-9)
+        steps_end = params["t_steps"] + 4 * len(LEVELS_MV) / params["fclk"]
+        edges, delays = clock_to_output(time, clock, q, vdd, params["t_steps"], steps_end)
     except DelayError as error:
         raise BenchError(f"blocks: {error}") from None
-    steps = np.floor((edges - params["t_steps"]) / (4 / FCLK)).astype(int)
+    steps = np.floor((edges - params["t_steps"]) * params["fclk"] / 4).astype(int)
     values.update(overdrive_delays(steps, np.interp(edges, time, inp - inn) - fine, delays))
     values["delay_ns"] = values["delay_ns_5mv"]
     return values
@@ -243,11 +248,11 @@ def main():
     whole = whole_slicer(folder / "calibrate")
     raw_coarse = whole["raw_threshold_mv"]
 
-    # block runs, drawing the same mismatch: the coarse ramp must give the same threshold
+    # block runs on a deck that draws the same mismatch
     block = blocks(folder / "blocks", raw_coarse * 1e-3, vdd)
     unit_sigma, unit_current = unit_spread(folder / "unit", block["trim_source_v"])
 
-    threshold = {code: block[f"threshold_mv_{code}"] * 1e-3 for code in (32, 33, 34, 36, 40, 48, 31, 0, 63)}
+    threshold = {code: block[f"threshold_mv_{code}"] * 1e-3 for code in CODES}
     weights = bit_weights(threshold)
     gain = block["dc_gain"]
     half_shift = block["half_shift_mv"] * 1e-3
@@ -299,7 +304,7 @@ def main():
     # repeat to microvolts on the same draw and move by millivolts on another. The
     # coarse ramps agree to within one of their steps, since a decision close to the
     # threshold can fall either way with the decks' different time steps.
-    if bias_difference > SAME_BIAS_V or coarse_difference > COARSE_STEP_MV + 0.01:
+    if bias_difference > SAME_BIAS_V or coarse_difference > 1.02 * block["coarse_step_mv"]:
         raise BenchError("the block deck's bias point or coarse raw threshold differs from the whole "
                          "slicer's, so its mismatch draw is not the same")
 

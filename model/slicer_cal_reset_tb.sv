@@ -13,25 +13,20 @@ module slicer_cal_reset_run #(
   // clocks, input and reset
   logic clk = power_up == HELD_HIGH;
   logic clock_running = power_up == RUNNING;
-  logic clk_data = 1'b0;
   logic rst_n = 1'b1;
-  real  vin = 0.0;
-  logic [6:0] prbs = 7'h7f;
 
   always begin
     #5;
     if (clock_running) clk = ~clk;
   end
 
-  initial begin
-    #0.3;
-    forever #1.25 clk_data = ~clk_data;
-  end
+  logic clk_data;
+  real  vin;
 
-  always @(posedge clk_data) begin
-    prbs = {prbs[5:0], prbs[6] ^ prbs[5]};
-    vin  = prbs[0] ? 20e-3 : -20e-3;
-  end
+  data_input input_source (
+      .clk_data(clk_data),
+      .vin     (vin)
+  );
 
   // q is unknown from time zero to the first release, so the first reset must clear
   // the outputs without help from q
@@ -152,6 +147,13 @@ module slicer_cal_reset_run #(
       $fatal(1, "%s: no done within %0d clocks, the reset test cannot go on", scenario, WAIT_LIMIT);
   endtask
 
+  task automatic reset_while_running();
+    #3;
+    rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    release_reset();
+  endtask
+
   task automatic reset_while_stopped(input logic level);
     stop_clock(level);
     #4;
@@ -179,10 +181,7 @@ module slicer_cal_reset_run #(
     // mid-search, clk_cal running
     repeat (20) @(posedge clk);
     begin_scenario("reset in mid-search, clk_cal running");
-    #3;
-    rst_n = 1'b0;
-    repeat (2) @(posedge clk);
-    release_reset();
+    reset_while_running();
 
     // mid-search, clk_cal stopped low and stopped high
     repeat (25) @(posedge clk);
@@ -228,10 +227,7 @@ module slicer_cal_reset_run #(
     wait_done();
     repeat (5) @(posedge clk);
     begin_scenario("reset after done, clk_cal running");
-    #3;
-    rst_n = 1'b0;
-    repeat (2) @(posedge clk);
-    release_reset();
+    reset_while_running();
 
     // after done, clk_cal stopped low and stopped high
     wait_done();

@@ -21,28 +21,21 @@ module slicer_cal_tb;
 
   // clocks, input and reset
   logic clk = 1'b0;
-  logic clk_data = 1'b0;
   logic clock_running = 1'b1;
   logic rst_n = 1'b1;
-  real  vin = 0.0;
-  logic [6:0] prbs = 7'h7f;
 
   always begin
     #5;
     if (clock_running) clk = ~clk;
   end
 
-  // The data clock is kept off the 5 ns grid of clk_cal so that the clock select
-  // never switches on an edge of both.
-  initial begin
-    #0.3;
-    forever #1.25 clk_data = ~clk_data;
-  end
+  logic clk_data;
+  real  vin;
 
-  always @(posedge clk_data) begin
-    prbs = {prbs[5:0], prbs[6] ^ prbs[5]};
-    vin  = prbs[0] ? 20e-3 : -20e-3;
-  end
+  data_input input_source (
+      .clk_data(clk_data),
+      .vin     (vin)
+  );
 
   // slicer and logic
   logic       q_model;

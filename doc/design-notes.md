@@ -213,13 +213,14 @@ StrongARM's own offset reaches the input divided by the preamp gain. The model b
 now reads the offset from a transient ramp on the block deck, with the StrongARM
 deciding, and takes only differences from the DC sweeps (each bit's weight and the half
 shift), which the StrongARM does not move. The runs are the model bench at tt with two
-samples (signoff sim).
+samples (signoff sim, drawn core extracted).
 
 ## Fine ramp of the block deck
 
 The model's fine ramp steps the input by 0.0125 mV a decision, and near the threshold
-the decisions changed sign 11 times over 0.14 mV, since the latch and the StrongARM's
-kickback carry some memory from one decision to the next. The threshold finder's band
+the decisions changed sign 11 times over 0.14 mV (the block deck at tt, second sample,
+drawn core extracted, run alone through the bench's own functions), since the latch
+and the StrongARM's kickback carry some memory from one decision to the next. The threshold finder's band
 for that ramp is 0.4 mV, as in the calibrate bench's fine ramp, and the threshold is
 read in the middle of the band.
 
@@ -227,13 +228,16 @@ read in the middle of the band.
 
 The model bench takes clock to q at 20, 10, 5, 2 and 1 mV of overdrive, and its first
 grouping took every decision within half a level of each level. The 10 mV group then
-held the 5 mV decisions too and printed their longer delay. Each group now takes only
+held the 5 mV decisions too and printed their longer delay (0.600 ns for both at tt,
+sample 1, in the model bench's run by signoff sim, drawn core extracted). Each group now takes only
 decisions within a quarter of its level.
 
 ## Same draw, read two ways
 
 The model bench first proved that its block deck drew the same mismatch as the whole
-slicer by the coarse raw threshold alone, which agreed to 0.0001 mV at tt and ff_hot.
+slicer by the coarse raw threshold alone, which agreed to 0.0001 mV at tt and ff_hot
+(the model bench by signoff sim at each corner with two samples, drawn core
+extracted).
 At ss_cold both samples differed by exactly one step of the coarse ramp (0.5 mV),
 because a decision within about 0.1 mV of the threshold falls either way with the two
 decks' different time steps. The bench now compares the bias diodes' voltages at the
@@ -245,5 +249,6 @@ allows the coarse thresholds one ramp step.
 With the overdrive steps up to half a coarse step off the fine threshold, the 1 mV
 level of one side can sit at 1.4 mV, so the bench extends each side's delay from its
 two smallest levels. The first version took two decisions of the same level as those
-two points, and the near-zero spacing gave 8.7 ns at ss_cold. Each side now averages
+two points, and the near-zero spacing gave 8.7 ns at ss_cold (the same signoff sim
+runs). Each side now averages
 its decisions into one point a level before it interpolates or extends.
