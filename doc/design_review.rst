@@ -220,7 +220,7 @@ model's come from the real-number model.
      - Faults aimed at short rows only. The wall time is measured on a clean clone
        with nothing else running, and recorded once.
      - The faults reran only preamp_bandwidth, trim_range, the logic bench and the
-       preamp's LVS (28 s for the slicer's three). With every part built (the model
+       preamp's LVS (30 s for the slicer's three). With every part built (the model
        bench at three corners and two samples, the logic bench, the flow and four
-       faults), make check in .ci/run took 831 s on a clean clone on 8 cores with
+       faults), make check in .ci/run took 748 s on a clean clone on 8 cores with
        nothing else running, against 556 s before the model, logic bench and flow.

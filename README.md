@@ -153,10 +153,12 @@ slicer with `make datasheet-plots RUN=build/signoff/slicer` (matplotlib in build
 
 `.ci/run` installs what the project uses and then runs `make check`. On a clean
 clone with an empty HOME, on a machine of 8 cores with nothing else running,
-`make check` took 831 s of wall time on 2026-12-25, as .ci/run printed it after the
-installs. The slicer's spec check took 774 s of it and its faults check 28 s, and it
+`make check` took 748 s of wall time on 2026-12-25, as .ci/run printed it after the
+installs. The slicer's spec check took 685 s of it and its faults check 30 s, and it
 ended SIGNOFF PASS with all 18 rows met (the results above). The three drawn cells'
-configurations ended SIGNOFF PASS too.
+configurations ended SIGNOFF PASS too. An earlier clean-clone run of the same day,
+before the model bench and the logic's testbenches were tidied, gave the same figures
+in 831 s.
 
 ## Sign-off
 
