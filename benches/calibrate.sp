@@ -12,6 +12,8 @@
 
 vsup vsup 0 {vdd}
 vrst rst_n_src 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd})
+vpd pd_src 0 0
+vthr thr_src 0 0
 
 vramp ramp 0 pwl(0 {-raw_span} {t_raw0} {-raw_span} {t_raw1} {raw_span} {t_raw1+5n} 0
 + {t_fine0-5n} 0 {t_fine0} {-fine_span} {t_fine1} {fine_span})

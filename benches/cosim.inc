@@ -1,18 +1,26 @@
 * Calibration logic, run in Icarus beside the transistors through d_cosim
 
-.subckt slicer_logic vdd vss clk_cal rst_n q code0 code1 code2 code3 code4 code5 cal done
+.subckt slicer_logic vdd vss clk_cal rst_n pd q thr0 thr1 thr2 thr3 thr4 thr5
++ code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4 trim5 cal done
 
 * analog to logic, threshold at half the supply
-asense [%vd(clk_cal vss) %vd(rst_n vss) %vd(q vss)] [clk_d rst_n_d q_d] logic_sense
+asense [%vd(clk_cal vss) %vd(rst_n vss) %vd(pd vss) %vd(q vss)
++ %vd(thr5 vss) %vd(thr4 vss) %vd(thr3 vss) %vd(thr2 vss) %vd(thr1 vss) %vd(thr0 vss)]
++ [clk_d rst_n_d pd_d q_d thr5_d thr4_d thr3_d thr2_d thr1_d thr0_d] logic_sense
 .model logic_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
-* slicer_cal, ports in declaration order with inputs first (clk rst_n q, then code[0..5] cal done)
-alogic [clk_d rst_n_d q_d] [code5_d code4_d code3_d code2_d code1_d code0_d cal_d done_d] logic_rtl
+* slicer_cal, ports in declaration order with inputs first (clk rst_n pd q thr[5:0],
+* then code[5:0] trim[5:0] cal done), vectors from the top bit down
+alogic [clk_d rst_n_d pd_d q_d thr5_d thr4_d thr3_d thr2_d thr1_d thr0_d]
++ [code5_d code4_d code3_d code2_d code1_d code0_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d
++ cal_d done_d] logic_rtl
 .model logic_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/slicer_cal.vvp"] delay=30p
 
 * logic to analog, rail to rail
-adrive [code0_d code1_d code2_d code3_d code4_d code5_d cal_d done_d]
+adrive [code0_d code1_d code2_d code3_d code4_d code5_d trim0_d trim1_d trim2_d trim3_d trim4_d trim5_d
++ cal_d done_d]
 + [%vd(code0 vss) %vd(code1 vss) %vd(code2 vss) %vd(code3 vss) %vd(code4 vss) %vd(code5 vss)
++ %vd(trim0 vss) %vd(trim1 vss) %vd(trim2 vss) %vd(trim3 vss) %vd(trim4 vss) %vd(trim5 vss)
 + %vd(cal vss) %vd(done vss)] logic_drive
 .model logic_drive dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 

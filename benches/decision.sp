@@ -1,8 +1,9 @@
 * decision path: clock select, StrongARM and SR latch
 
-* The input common mode follows the preamplifier output at each corner (0.77 V
-* at ss_cold, 1.09 V at tt, 1.41 V at ff_hot) and is chosen from the supply.
-.param icm = {vdd < 1.7 ? 0.77 : vdd > 1.9 ? 1.41 : 1.09}
+* The input common mode follows the preamplifier output at each corner (0.77 V at
+* ss_cold, 0.88 V at ss_hot, 1.09 V at tt, 1.41 V at ff_hot) and is chosen from the
+* supply and the temperature, unless the corner sets icm itself.
+.param icm = 0
 .param vdiff = 25m
 
 * supply
@@ -17,15 +18,18 @@ vclkc clkc_src 0 pulse(0 {vdd} 0.3n 50p 50p 4.95n 10n)
 rclkc clkc_src clk_cal 50
 vcal cal_src 0 0
 rcal cal_src cal 50
+vpd pd 0 0
 
 * StrongARM inputs, sign flips in the reset phase every four decisions
-vinp inp_src 0 pulse({icm + vdiff/2} {icm - vdiff/2} 10.8n 50p 50p 9.95n 20n)
-vinn inn_src 0 pulse({icm - vdiff/2} {icm + vdiff/2} 10.8n 50p 50p 9.95n 20n)
+bcm cm_src 0 v = {icm} > 0 ? {icm} : {vdd} < 1.7 ? (temper > 50 ? 0.88 : 0.77) : {vdd} > 1.9 ? 1.41 : 1.09
+vsign sign_src 0 pulse(1 -1 10.8n 50p 50p 9.95n 20n)
+binp inp_src 0 v = v(cm_src) + v(sign_src) * {vdiff/2}
+binn inn_src 0 v = v(cm_src) - v(sign_src) * {vdiff/2}
 rinp inp_src inp 2k
 rinn inn_src inn 2k
 
 * decision path
-xsel vdd vss cal clk_cal clk_data clk clksel
+xsel vdd vss pd cal clk_cal clk_data clk clksel
 xsa vdd vss clk inp inn sb rb strongarm
 xlat vdd vss sb rb q qb srlatch
 

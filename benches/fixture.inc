@@ -1,12 +1,14 @@
 * Whole-slicer fixture shared by the calibrate, slice and supply benches
-* The deck defines vsup (the supply source), rst_n_src and vdiff_src, and the
-* parameters fclk and vdd.
+* The deck defines vsup (the supply source), rst_n_src, pd_src, thr_src and
+* vdiff_src, and the parameters fclk and vdd. thr_src carries the threshold adjust as
+* its unsigned 6-bit value in volts (0 to 63, two's complement of thr).
 
 * supply through 2 ohm
 rsup vsup vdd_ip 2
 
-* bias current, fed from the supply
-iibias vdd_ip ibias 20u
+* Bias current, fed from the supply. It turns off with pd, as the receiver's bias
+* generator powers down with the slicer.
+bibias vdd_ip ibias i = 20u * max(0, min(1, 1 - v(pd_src)/{vdd}))
 
 * clocks from 50 ohm with 50 ps edges
 vclkd clkd_src 0 pulse(0 {vdd} 0 50p 50p {0.5/fclk-50p} {1/fclk})
@@ -14,6 +16,15 @@ rclkd clkd_src clk_data 50
 vclkc clkc_src 0 pulse(0 {vdd} 0 50p 50p {5n-50p} 10n)
 rclkc clkc_src clk_cal 50
 rrst rst_n_src rst_n 50
+rpd pd_src pd 50
+
+* threshold adjust bits from the deck's thr_src
+bthr0 thr0 0 v = {vdd} * (floor(v(thr_src) + 0.5) - 2 * floor((v(thr_src) + 0.5) / 2))
+bthr1 thr1 0 v = {vdd} * (floor((v(thr_src) + 0.5) / 2) - 2 * floor((v(thr_src) + 0.5) / 4))
+bthr2 thr2 0 v = {vdd} * (floor((v(thr_src) + 0.5) / 4) - 2 * floor((v(thr_src) + 0.5) / 8))
+bthr3 thr3 0 v = {vdd} * (floor((v(thr_src) + 0.5) / 8) - 2 * floor((v(thr_src) + 0.5) / 16))
+bthr4 thr4 0 v = {vdd} * (floor((v(thr_src) + 0.5) / 16) - 2 * floor((v(thr_src) + 0.5) / 32))
+bthr5 thr5 0 v = {vdd} * (floor((v(thr_src) + 0.5) / 32) - 2 * floor((v(thr_src) + 0.5) / 64))
 
 * common mode and inputs from 50 ohm
 vvcm vcm_src 0 1.0
@@ -24,9 +35,10 @@ rinp inp_src inp 50
 rinn inn_src inn 50
 
 * slicer and its logic
-xdut vdd_ip 0 inp inn vcm ibias clk_data clk_cal cal
-+ code0 code1 code2 code3 code4 code5 q qb slicer
-xlogic vdd_ip 0 clk_cal rst_n q code0 code1 code2 code3 code4 code5 cal done slicer_logic
+xdut vdd_ip 0 inp inn vcm ibias pd clk_data clk_cal cal
++ trim0 trim1 trim2 trim3 trim4 trim5 q qb slicer
+xlogic vdd_ip 0 clk_cal rst_n pd q thr0 thr1 thr2 thr3 thr4 thr5
++ code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4 trim5 cal done slicer_logic
 
 * latch load, on its own supply so that its power is not the slicer's
 vff vdd_ff 0 {vdd}

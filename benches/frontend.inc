@@ -22,7 +22,8 @@ bhigh high_src 0 v = v(vdd)
 rclk high_src clk 50
 
 * blocks
-xbias vdd vss ibias vbn vbn_trim vcas bias
+vpd pd 0 0
+xbias vdd vss pd ibias vbn vbn_trim vcas bias
 xsw vdd vss cal inp inn vcm pp pn inswitch
 xpre vdd vss pp pn vbn outp outn preamp
 xtrim vdd vss cal code0 code1 code2 code3 code4 code5 vbn_trim vcas outp outn trimdac

@@ -24,7 +24,8 @@ itn 0 pn dc 10u
 
 * switches and their load
 xsw vdd vss cal inp inn vcm pp pn inswitch
-xbias vdd vss ibias vbn vbn_trim vcas bias
+vpd pd 0 0
+xbias vdd vss pd ibias vbn vbn_trim vcas bias
 xpre vdd vss pp pn vbn outp outn preamp
 
 .control

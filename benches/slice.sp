@@ -14,6 +14,8 @@
 
 vsup vsup 0 {vdd}
 vrst rst_n_src 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd})
+vpd pd_src 0 0
+vthr thr_src 0 0
 
 vramp ramp 0 pwl(0 {-ramp_span} {t_ramp0} {-ramp_span} {t_ramp1} {ramp_span})
 varm arm 0 pwl(0 0 {t_ramp0+10n} 0 {t_ramp0+10n+50p} {vdd})

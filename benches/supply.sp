@@ -23,6 +23,8 @@ vrip_sq rip_sq 0 pulse({-ripple/2} {ripple/2} {t_ripple} 50p 50p {5n-50p} 10n)
 vrip_gate rip_gate 0 pwl(0 0 {t_ripple} 0 {t_ripple+1p} 1)
 bsup vsup 0 v = {vdd} + v(rip_gate)*v(rip_sq)
 vrst rst_n_src 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd})
+vpd pd_src 0 0
+vthr thr_src 0 0
 
 vramp ramp 0 pwl(0 {-ramp_span} {t_ramp0} {-ramp_span} {t_ramp1} {ramp_span})
 varm arm 0 pwl(0 0 {t_ramp0+10n} 0 {t_ramp0+10n+50p} {vdd})

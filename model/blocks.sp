@@ -26,6 +26,7 @@ rclkd clkd_src clk_data 50
 vclkc clkc_src 0 dc {vdd} pulse(0 {vdd} 0 50p 50p {5n-50p} 10n)
 rclkc clkc_src clk_cal 50
 vrst rst_n 0 0
+vpd pd 0 0
 
 * common mode and inputs from 50 ohm
 vvcm vcm_src 0 1.0
@@ -36,9 +37,10 @@ rinp inp_src inp 50
 rinn inn_src inn 50
 
 * slicer, code drive and latch load
-xdut vdd_ip 0 inp inn vcm ibias clk_data clk_cal cal
+xdut vdd_ip 0 inp inn vcm ibias pd clk_data clk_cal cal
 + code0 code1 code2 code3 code4 code5 q qb slicer
-xlogic vdd_ip 0 clk_cal rst_n q code0 code1 code2 code3 code4 code5 cal done slicer_logic
+xlogic vdd_ip 0 clk_cal rst_n pd q thr0 thr1 thr2 thr3 thr4 thr5
++ code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4 trim5 cal done slicer_logic
 vff vdd_ff 0 {vdd}
 xff clk_data q 0 0 vdd_ff vdd_ff q_ff sky130_fd_sc_hd__dfxtp_1
 
@@ -87,7 +89,8 @@ bc5 code5 0 v = {vdd} * v(bit5)
 bcal cal 0 v = {vdd} * v(bitc)
 
 * the logic's place, with no devices
-.subckt slicer_logic vdd vss clk_cal rst_n q code0 code1 code2 code3 code4 code5 cal done
+.subckt slicer_logic vdd vss clk_cal rst_n pd q thr0 thr1 thr2 thr3 thr4 thr5
++ code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4 trim5 cal done
 rdone done vss 1meg
 .ends slicer_logic
 

@@ -6,6 +6,7 @@
 
 vsup vdd 0 {vdd}
 iibias vdd ibias 20u
-xbias vdd 0 ibias vbn vbn_trim vcas bias
+vpd pd 0 0
+xbias vdd 0 pd ibias vbn vbn_trim vcas bias
 vsource src 0 {source_v}
 .end

@@ -5,16 +5,26 @@
 // successive-approximation search on the trim code, MSB first. Each trial bit gets
 // one clock to settle and is then kept or cleared by the majority of seven decisions,
 // after which the code is frozen, cal falls, done rises and the logic stops its clock.
-module slicer_cal (
+// Once done, the trim DAC takes the frozen code plus the threshold adjust thr, clamped
+// to the code range. A power-down during the search holds the logic as a reset does,
+// and the search restarts only after the bias has had WAKE_CLOCKS clocks to return.
+module slicer_cal #(
+    parameter int WAKE_CLOCKS = 150
+) (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       pd,
     input  logic       q,
+    input  logic [5:0] thr,
     output logic [5:0] code,
+    output logic [5:0] trim,
     output logic       cal,
     output logic       done
 );
 
   logic       gated_clk;
+  logic       search_rst_n;
+  logic [7:0] wake_count;
   logic       searching;
   logic [5:0] trial;
   logic [2:0] phase;
@@ -23,13 +33,29 @@ module slicer_cal (
   logic [3:0] votes_total;
   logic       keep;
   logic [5:0] resolved;
+  logic [7:0] adjusted;
 
-  // clock stops once the code is frozen
+  // A power-down before done holds the search in reset. Once done is high the code
+  // and done are kept through a power-down. If pd rises next to the edge that raises
+  // done, the hold either finds done high and lets go, or clears done and then keeps
+  // itself asserted through !done until pd falls.
+  assign search_rst_n = rst_n && !(pd && !done);
+
+  // clock stops once the code is frozen, and during power-down
   slicer_cal_clock_gate clock_gate (
       .clk      (clk),
-      .enable   (!(done && rst_n)),
+      .enable   (!(done && rst_n) && !pd),
       .gated_clk(gated_clk)
   );
+
+  // Wake-up wait, on the free-running clock. pd loads the count at once, and it runs
+  // down after pd falls. A low rst_n clears it, so a plain reset starts the search on
+  // the first clock and a reset held across the fall of pd does not wait.
+  always_ff @(posedge clk or posedge pd) begin
+    if (pd) wake_count <= 8'(WAKE_CLOCKS);
+    else if (!rst_n) wake_count <= 8'd0;
+    else if (wake_count != 8'd0) wake_count <= wake_count - 8'd1;
+  end
 
   // majority of seven
   assign votes_total = {1'b0, votes} + {3'b000, q};
@@ -40,8 +66,8 @@ module slicer_cal (
   // falling edge, so the latch output is stable on both sides of the sample. From
   // reset only cal changes on the first edge, so a release close to an edge can
   // only delay the start by one clock.
-  always_ff @(posedge gated_clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge gated_clk or negedge search_rst_n) begin
+    if (!search_rst_n) begin
       cal       <= 1'b0;
       done      <= 1'b0;
       searching <= 1'b0;
@@ -50,7 +76,7 @@ module slicer_cal (
       phase     <= 3'd0;
       votes     <= 3'd0;
     end else if (!cal) begin
-      if (!done) cal <= 1'b1;
+      if (!done && wake_count == 8'd0) cal <= 1'b1;
     end else if (!searching) begin
       // first decision after the mode change is dropped
       searching <= 1'b1;
@@ -72,5 +98,12 @@ module slicer_cal (
       end
     end
   end
+
+  // threshold adjust, two's complement, clamped to 0..63 and never wrapped
+  assign adjusted = {2'b00, code} + {{2{thr[5]}}, thr};
+
+  assign trim = !done       ? code :
+                adjusted[7] ? 6'd0 :
+                adjusted[6] ? 6'd63 : adjusted[5:0];
 
 endmodule

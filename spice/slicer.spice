@@ -1,20 +1,20 @@
 * slicer: analog top of the self-calibrating data slicer
 
-.subckt slicer vdd vss inp inn vcm ibias clk_data clk_cal cal
-+ code0 code1 code2 code3 code4 code5 q qb
+.subckt slicer vdd vss inp inn vcm ibias pd clk_data clk_cal cal
++ trim0 trim1 trim2 trim3 trim4 trim5 q qb
 
 * bias
-xbias vdd vss ibias vbn vbn_trim vcas bias
+xbias vdd vss pd ibias vbn vbn_trim vcas bias
 
 * input switches
 xinsw vdd vss cal inp inn vcm pp pn inswitch
 
 * preamplifier and trim
 xpre vdd vss pp pn vbn outp outn preamp
-xtrim vdd vss cal code0 code1 code2 code3 code4 code5 vbn_trim vcas outp outn trimdac
+xtrim vdd vss cal trim0 trim1 trim2 trim3 trim4 trim5 vbn_trim vcas outp outn trimdac
 
 * clock select
-xclk vdd vss cal clk_cal clk_data clk_sa clksel
+xclk vdd vss pd cal clk_cal clk_data clk_sa clksel
 
 * decision
 xsa vdd vss clk_sa outp outn sb rb strongarm

@@ -102,3 +102,4 @@ T {about 10 kohm,
 T {22 units of the trim DAC's own device,
 Iu of about 1 uA at every corner} 380 320 0 0 0.2 0.2 {layer=8}
 T {estimated wire loads} 640 60 0 0 0.2 0.2 {layer=8}
+C {ipin.sym} 0 400 0 0 {name=p7 lab=pd}

@@ -171,3 +171,4 @@ T {4 um in two fingers each, about
 25 fF of StrongARM clock load} 760 80 0 0 0.2 0.2 {layer=8}
 T {estimated wire load} 310 -100 0 0 0.2 0.2 {layer=8}
 T {estimated wire load} 310 380 0 0 0.2 0.2 {layer=8}
+C {ipin.sym} -400 500 0 0 {name=p7 lab=pd}

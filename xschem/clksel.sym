@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 120 {}
+B 4 -80 -20 80 140 {}
 T {@symname} 0 -40 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 -60 0 0 0.2 0.2 {hcenter=true}
 L 4 -100 0 -80 0 {}
@@ -17,14 +17,17 @@ L 4 -100 20 -80 20 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
 T {vss} -75 14 0 0 0.2 0.2 {}
 L 4 -100 40 -80 40 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=cal dir=in}
-T {cal} -75 34 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=pd dir=in}
+T {pd} -75 34 0 0 0.2 0.2 {}
 L 4 -100 60 -80 60 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=clk_cal dir=in}
-T {clk_cal} -75 54 0 0 0.2 0.2 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=cal dir=in}
+T {cal} -75 54 0 0 0.2 0.2 {}
 L 4 -100 80 -80 80 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=clk_data dir=in}
-T {clk_data} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=clk_cal dir=in}
+T {clk_cal} -75 74 0 0 0.2 0.2 {}
 L 4 -100 100 -80 100 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=clk dir=out}
-T {clk} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=clk_data dir=in}
+T {clk_data} -75 94 0 0 0.2 0.2 {}
+L 4 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=clk dir=out}
+T {clk} -75 114 0 0 0.2 0.2 {}
