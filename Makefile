@@ -10,7 +10,7 @@ LAYOUTS = $(DRAWN:%=build/layout/%.gds)
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .PHONY: all netlists schematics layout layout-png cosim test signoff check demo clean ripple-sweep crossings \
-  logic flow datasheet-plots
+  logic flow datasheet-plots drift
 
 all: netlists layout cosim
 
@@ -108,6 +108,20 @@ crossings: all
 	  signoff sim crossings/slicer.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j $(JOBS) \
 	    --out build/crossings/$$corner > build/crossings/$$corner.txt 2>&1 || status=1; \
 	  cat build/crossings/$$corner.txt; done; exit $$status
+
+# Drift of the threshold after calibration (long; not in CI): calibrate at -20, 27 and
+# 85 C on six mismatch samples at tt, read the threshold at every code held by sources
+# at the same temperatures on the same samples, and tabulate the drift against the trim
+# that the frozen code applies, with thr at 0 and plus and minus 16.
+DRIFT_TEMPS ?= -20,27,85
+DRIFT_SAMPLES ?= 6
+drift: all
+	@mkdir -p build/drift
+	signoff sim signoff/slicer.toml calibrate --corner tt --samples $(DRIFT_SAMPLES) --at temp=$(DRIFT_TEMPS) \
+	  -j $(JOBS) --out build/drift/calibrate > build/drift/calibrate.txt
+	signoff sim signoff/slicer.toml drift --corner tt --samples $(DRIFT_SAMPLES) --at temp=$(DRIFT_TEMPS) \
+	  -j $(JOBS) --out build/drift/held > build/drift/held.txt
+	$(PYTHON) benches/drift_table.py build/drift | tee build/drift/drift.md
 
 # plots of the datasheet, from the out folder of a whole sign-off run of the slicer
 RUN ?= build/signoff/slicer

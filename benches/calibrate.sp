@@ -3,7 +3,7 @@
 .include cosim.inc
 .include fixture.inc
 
-.param fclk=400e6
+.param fclk=400e6 thr_from=0 thr_to=0
 
 * raw ramp under reset (code 32), release at 332 ns, a 50 mV PRBS during the search,
 * then a fine ramp on the data clock once 64 calibration clocks have surely passed
@@ -13,7 +13,7 @@
 vsup vsup 0 {vdd}
 vrst rst_n_src 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd})
 vpd pd_src 0 0
-vthr thr_src 0 0
+vthr thr_sel 0 0
 
 vramp ramp 0 pwl(0 {-raw_span} {t_raw0} {-raw_span} {t_raw1} {raw_span} {t_raw1+5n} 0
 + {t_fine0-5n} 0 {t_fine0} {-fine_span} {t_fine1} {fine_span})

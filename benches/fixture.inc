@@ -1,7 +1,6 @@
 * Whole-slicer fixture shared by the calibrate, slice and supply benches
-* The deck defines vsup (the supply source), rst_n_src, pd_src, thr_src and
-* vdiff_src, and the parameters fclk and vdd. thr_src carries the threshold adjust as
-* its unsigned 6-bit value in volts (0 to 63, two's complement of thr).
+* The deck defines vsup (the supply source), rst_n_src, pd_src, thr_sel and vdiff_src,
+* and the parameters fclk, vdd, thr_from and thr_to (threshold adjust in trim steps).
 
 * supply through 2 ohm
 rsup vsup vdd_ip 2
@@ -18,13 +17,23 @@ rclkc clkc_src clk_cal 50
 rrst rst_n_src rst_n 50
 rpd pd_src pd 50
 
-* threshold adjust bits from the deck's thr_src
-bthr0 thr0 0 v = {vdd} * (floor(v(thr_src) + 0.5) - 2 * floor((v(thr_src) + 0.5) / 2))
-bthr1 thr1 0 v = {vdd} * (floor((v(thr_src) + 0.5) / 2) - 2 * floor((v(thr_src) + 0.5) / 4))
-bthr2 thr2 0 v = {vdd} * (floor((v(thr_src) + 0.5) / 4) - 2 * floor((v(thr_src) + 0.5) / 8))
-bthr3 thr3 0 v = {vdd} * (floor((v(thr_src) + 0.5) / 8) - 2 * floor((v(thr_src) + 0.5) / 16))
-bthr4 thr4 0 v = {vdd} * (floor((v(thr_src) + 0.5) / 16) - 2 * floor((v(thr_src) + 0.5) / 32))
-bthr5 thr5 0 v = {vdd} * (floor((v(thr_src) + 0.5) / 32) - 2 * floor((v(thr_src) + 0.5) / 64))
+* Threshold adjust, thr_from while thr_sel is low and thr_to while it is high. Each
+* bit switches straight between its two values, because a code that ramps through
+* its neighbours makes glitches that the logic's bridges can lose.
+.param thr_code_from={thr_from < 0 ? thr_from + 64 : thr_from}
+.param thr_code_to={thr_to < 0 ? thr_to + 64 : thr_to}
+.param thr_from0={floor(thr_code_from/1) - 2*floor(thr_code_from/2)} thr_to0={floor(thr_code_to/1) - 2*floor(thr_code_to/2)}
+.param thr_from1={floor(thr_code_from/2) - 2*floor(thr_code_from/4)} thr_to1={floor(thr_code_to/2) - 2*floor(thr_code_to/4)}
+.param thr_from2={floor(thr_code_from/4) - 2*floor(thr_code_from/8)} thr_to2={floor(thr_code_to/4) - 2*floor(thr_code_to/8)}
+.param thr_from3={floor(thr_code_from/8) - 2*floor(thr_code_from/16)} thr_to3={floor(thr_code_to/8) - 2*floor(thr_code_to/16)}
+.param thr_from4={floor(thr_code_from/16) - 2*floor(thr_code_from/32)} thr_to4={floor(thr_code_to/16) - 2*floor(thr_code_to/32)}
+.param thr_from5={floor(thr_code_from/32) - 2*floor(thr_code_from/64)} thr_to5={floor(thr_code_to/32) - 2*floor(thr_code_to/64)}
+bthr0 thr0 0 v = {vdd} * ({thr_from0} + ({thr_to0} - {thr_from0}) * v(thr_sel))
+bthr1 thr1 0 v = {vdd} * ({thr_from1} + ({thr_to1} - {thr_from1}) * v(thr_sel))
+bthr2 thr2 0 v = {vdd} * ({thr_from2} + ({thr_to2} - {thr_from2}) * v(thr_sel))
+bthr3 thr3 0 v = {vdd} * ({thr_from3} + ({thr_to3} - {thr_from3}) * v(thr_sel))
+bthr4 thr4 0 v = {vdd} * ({thr_from4} + ({thr_to4} - {thr_from4}) * v(thr_sel))
+bthr5 thr5 0 v = {vdd} * ({thr_from5} + ({thr_to5} - {thr_from5}) * v(thr_sel))
 
 * common mode and inputs from 50 ohm
 vvcm vcm_src 0 1.0

@@ -4,7 +4,7 @@
 .include fixture.inc
 .include hold.inc
 
-.param fclk=400e6
+.param fclk=400e6 thr_from=0 thr_to=0
 
 * calibration from 32 ns, a threshold ramp held at the first rising q, then PRBS7
 * around the held threshold from t_prbs0 for 140 bits
@@ -15,7 +15,7 @@
 vsup vsup 0 {vdd}
 vrst rst_n_src 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd})
 vpd pd_src 0 0
-vthr thr_src 0 0
+vthr thr_sel 0 0
 
 vramp ramp 0 pwl(0 {-ramp_span} {t_ramp0} {-ramp_span} {t_ramp1} {ramp_span})
 varm arm 0 pwl(0 0 {t_ramp0+10n} 0 {t_ramp0+10n+50p} {vdd})

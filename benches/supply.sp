@@ -4,7 +4,7 @@
 .include fixture.inc
 .include hold.inc
 
-.param fclk=400e6
+.param fclk=400e6 thr_from=0 thr_to=0
 
 * calibration from 32 ns, a threshold ramp without ripple (held at the first rising q),
 * ripple from t_ripple, then a second ramp around the held threshold. The ripple
@@ -24,7 +24,7 @@ vrip_gate rip_gate 0 pwl(0 0 {t_ripple} 0 {t_ripple+1p} 1)
 bsup vsup 0 v = {vdd} + v(rip_gate)*v(rip_sq)
 vrst rst_n_src 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd})
 vpd pd_src 0 0
-vthr thr_src 0 0
+vthr thr_sel 0 0
 
 vramp ramp 0 pwl(0 {-ramp_span} {t_ramp0} {-ramp_span} {t_ramp1} {ramp_span})
 varm arm 0 pwl(0 0 {t_ramp0+10n} 0 {t_ramp0+10n+50p} {vdd})

@@ -27,7 +27,9 @@ rc5 c5_src code5 50
 .control
 set num_threads=1
 set ok = 1
-set codes = ( 0 15 16 31 32 47 48 63 )
+let thresholds = vector(64)
+* the ends, the carries, and every code from 24 to 40 for the DNL around 32
+set codes = ( 0 15 16 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 47 48 63 )
 
 * input threshold (outp = outn) at each code
 foreach code $codes
@@ -59,6 +61,7 @@ foreach code $codes
   end
   let th_mv = th * 1e3
   set th$code = "$&th_mv"
+  let thresholds[c] = th_mv
 end
 
 if $ok eq 1
@@ -72,6 +75,16 @@ if $ok eq 1
   let steps[1] = abs($th32 - $th31)
   let steps[2] = abs($th48 - $th47)
   let max_step = maximum(steps)
+
+  * DNL over codes 24 to 40, in steps of their own mean
+  let mean_step = ($th40 - $th24) / 16
+  let dnl = vector(16)
+  let k = 0
+  repeat 16
+    let dnl[k] = abs((thresholds[25 + k] - thresholds[24 + k]) / mean_step - 1)
+    let k = k + 1
+  end
+  let dnl_max = maximum(dnl)
   echo "threshold_mv_0 = $th0"
   echo "threshold_mv_15 = $th15"
   echo "threshold_mv_16 = $th16"
@@ -83,6 +96,8 @@ if $ok eq 1
   echo "range_mv = $&range"
   echo "step_mv = $&step"
   echo "max_step_mv = $&max_step"
+  echo "mean_step_mv = $&mean_step"
+  echo "dnl_steps = $&dnl_max"
 else
   echo "trim: a threshold was not found, no figures"
 end
