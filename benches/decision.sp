@@ -1,7 +1,7 @@
 * decision path: clock select, StrongARM and SR latch
 
 * The input common mode follows the preamplifier output at each corner (0.77 V at
-* ss_cold, 0.88 V at ss_hot, 1.09 V at tt, 1.41 V at ff_hot) and is chosen from the
+* ss_cold, 0.87 V at ss_hot, 1.08 V at tt, 1.40 V at ff_hot) and is chosen from the
 * supply and the temperature, unless the corner sets icm itself.
 .param icm = 0
 .param vdiff = 25m
@@ -21,7 +21,7 @@ rcal cal_src cal 50
 vpd pd 0 0
 
 * StrongARM inputs, sign flips in the reset phase every four decisions
-bcm cm_src 0 v = {icm} > 0 ? {icm} : {vdd} < 1.7 ? (temper > 50 ? 0.88 : 0.77) : {vdd} > 1.9 ? 1.41 : 1.09
+bcm cm_src 0 v = {icm} > 0 ? {icm} : {vdd} < 1.7 ? (temper > 50 ? 0.87 : 0.77) : {vdd} > 1.9 ? 1.40 : 1.08
 vsign sign_src 0 pulse(1 -1 10.8n 50p 50p 9.95n 20n)
 binp inp_src 0 v = v(cm_src) + v(sign_src) * {vdiff/2}
 binn inn_src 0 v = v(cm_src) - v(sign_src) * {vdiff/2}

@@ -41,10 +41,10 @@ proc via3 {x y} {
 # corner is offset by the bounding box of each kind to put the origin at (x, y).
 proc device {kind name x y args} {
     switch $kind {
-        load      { set corner {-0.965 -1.07}
-                    set params {sky130_fd_pr__pfet_01v8_lvt w 1.5 l 0.35 nf 2 topc 0 botc 1} }
-        loaddummy { set corner {-0.645 -1.07}
-                    set params {sky130_fd_pr__pfet_01v8_lvt w 1.5 l 0.35 nf 1 topc 0 botc 1} }
+        load      { set corner {-0.965 -1.195}
+                    set params {sky130_fd_pr__pfet_01v8_lvt w 1.75 l 0.35 nf 2 topc 0 botc 1} }
+        loaddummy { set corner {-0.645 -1.195}
+                    set params {sky130_fd_pr__pfet_01v8_lvt w 1.75 l 0.35 nf 1 topc 0 botc 1} }
         pairup    { set corner {-0.835 -2.785}
                     set params {sky130_fd_pr__nfet_01v8_lvt w 5 l 0.4 nf 2 topc 1 botc 0} }
         pairdown  { set corner {-0.835 -2.785}
@@ -70,7 +70,7 @@ set right 25.6
 set tail_y 4.3
 set row2_y 10.9
 set row1_y 18.0
-set load_y 22.5
+set load_y 22.625
 
 # substrate taps: a row under the tail and a column on each side
 set tap_x 10.4
@@ -167,27 +167,28 @@ foreach {row y flip order} [list 2 $row2_y 1 {b a} 1 $row1_y -1 {a b}] {
 # swapped, and every cross-coupled gate is joined at the gate contacts to the diode
 # gate of the other side next to it.
 set load_units {
-    {p d d} {n c d} {p c d} {n c d} {p c d} {n c d}
-    {p d c} {n d c} {p d c} {n d c} {p d c} {n d d}
+    {p d d} {n c d} {p c d} {n c d} {p c d}
+    {n d c} {p d c} {n d c} {p d c} {n d d}
 }
 set pitch 1.28
-set gate_y [expr {$load_y - 0.89}]
+set gate_y [expr {$load_y - 1.015}]
 set load_outp_y [expr {$load_y + 0.7}]
 set load_outn_y [expr {$load_y - 0.35}]
-set rail_y1 [expr {$load_y + 1.3}]
-set rail_y2 [expr {$load_y + 1.9}]
+set rail_y1 [expr {$load_y + 1.425}]
+set rail_y2 [expr {$load_y + 2.025}]
 
-rect nwell $left [expr {$load_y - 1.4}] $right [expr {$load_y + 2.3}]
-rect nsd [expr {$left + 0.2}] [expr {$load_y + 1.38}] [expr {$right - 0.2}] [expr {$load_y + 1.79}]
-rect nsc [expr {$left + 0.32}] [expr {$load_y + 1.5}] [expr {$right - 0.32}] [expr {$load_y + 1.67}]
-rect locali [expr {$left + 0.24}] [expr {$load_y + 1.42}] [expr {$right - 0.24}] [expr {$load_y + 1.75}]
-rect mcon [expr {$left + 0.32}] [expr {$load_y + 1.5}] [expr {$right - 0.32}] [expr {$load_y + 1.67}]
+rect nwell $left [expr {$load_y - 1.525}] $right [expr {$load_y + 2.425}]
+rect nsd [expr {$left + 0.2}] [expr {$load_y + 1.505}] [expr {$right - 0.2}] [expr {$load_y + 1.915}]
+rect nsc [expr {$left + 0.32}] [expr {$load_y + 1.625}] [expr {$right - 0.32}] [expr {$load_y + 1.795}]
+rect locali [expr {$left + 0.24}] [expr {$load_y + 1.545}] [expr {$right - 0.24}] [expr {$load_y + 1.875}]
+rect mcon [expr {$left + 0.32}] [expr {$load_y + 1.625}] [expr {$right - 0.32}] [expr {$load_y + 1.795}]
 rect metal1 $left $rail_y1 $right $rail_y2
 
-# output tracks from the first unit of their side to the last
+# Output tracks from the first unit of their side to the last. They are as wide as
+# their via pads, so no notch is left beside the outn riser.
 set load_span [expr {$pitch * ([llength $load_units] - 1) / 2.0}]
-hwire metal3 [expr {$center - $load_span - 0.2}] [expr {$center + $load_span - $pitch + 0.2}] $load_outp_y
-hwire metal3 [expr {$center - $load_span + $pitch - 0.2}] [expr {$center + $load_span + 0.2}] $load_outn_y
+hwire metal3 [expr {$center - $load_span - 0.2}] [expr {$center + $load_span - $pitch + 0.2}] $load_outp_y 0.33
+hwire metal3 [expr {$center - $load_span + $pitch - 0.2}] [expr {$center + $load_span + 0.2}] $load_outn_y 0.33
 
 set count [llength $load_units]
 for {set k 0} {$k < $count} {incr k} {
@@ -197,7 +198,7 @@ for {set k 0} {$k < $count} {incr k} {
     device load load$k $x $load_y
 
     foreach strip {-0.64 0.64} {
-        vwire metal1 [expr {$x + $strip}] [expr {$load_y + 0.9}] $rail_y1 0.23
+        vwire metal1 [expr {$x + $strip}] [expr {$load_y + 1.025}] $rail_y1 0.23
     }
     via1 $x $track
     via2 $x $track
@@ -222,9 +223,9 @@ foreach side {-1 1} {
     set x [expr {$center + $side * ($pitch * ($count - 1) / 2.0 + 0.96)}]
     set outer [expr {$x + $side * 0.32}]
     device loaddummy loaddummy$side $x $load_y
-    vwire metal1 $outer [expr {$load_y + 0.9}] $rail_y1 0.23
-    vwire metal1 $outer [expr {$load_y - 1.005}] [expr {$load_y - 0.55}] 0.23
-    rect metal1 [expr {$outer + $side * 0.115}] [expr {$load_y - 1.005}] [expr {$x - $side * 0.155}] [expr {$load_y - 0.775}]
+    vwire metal1 $outer [expr {$load_y + 1.025}] $rail_y1 0.23
+    vwire metal1 $outer [expr {$load_y - 1.13}] [expr {$load_y - 0.675}] 0.23
+    rect metal1 [expr {$outer + $side * 0.115}] [expr {$load_y - 1.13}] [expr {$x - $side * 0.155}] [expr {$load_y - 0.9}]
 }
 
 # risers on metal3, tail at both row ends, and a metal4 hop for outp over the outn
