@@ -102,4 +102,87 @@ T {about 10 kohm,
 T {22 units of the trim DAC's own device,
 Iu of about 1 uA at every corner} 380 320 0 0 0.2 0.2 {layer=8}
 T {estimated wire loads} 640 60 0 0 0.2 0.2 {layer=8}
-C {ipin.sym} 0 400 0 0 {name=p7 lab=pd}
+N 20 390 100 390 {lab=vdd}
+N 100 390 120 390 {lab=vdd}
+N 120 390 280 390 {lab=vdd}
+N 280 390 300 390 {lab=vdd}
+N 20 560 100 560 {lab=vss}
+N 100 560 120 560 {lab=vss}
+N 120 560 460 560 {lab=vss}
+N 460 560 480 560 {lab=vss}
+N 480 560 640 560 {lab=vss}
+N 640 560 660 560 {lab=vss}
+N 660 560 820 560 {lab=vss}
+N 820 560 840 560 {lab=vss}
+N 840 560 1000 560 {lab=vss}
+N 1000 560 1020 560 {lab=vss}
+N 0 470 60 470 {lab=pd}
+N 60 440 60 470 {lab=pd}
+N 60 470 60 500 {lab=pd}
+N 100 470 160 470 {lab=pdb}
+N 100 390 100 410 {lab=vdd}
+N 100 440 120 440 {lab=vdd}
+N 120 390 120 440 {lab=vdd}
+N 100 530 100 560 {lab=vss}
+N 100 500 120 500 {lab=vss}
+N 120 500 120 560 {lab=vss}
+N 280 390 280 410 {lab=vdd}
+N 280 440 300 440 {lab=vdd}
+N 300 390 300 440 {lab=vdd}
+N 220 440 240 440 {lab=pdb}
+N 280 470 340 470 {lab=pgate}
+N 460 530 460 560 {lab=vss}
+N 460 500 480 500 {lab=vss}
+N 480 500 480 560 {lab=vss}
+N 400 500 420 500 {lab=pd}
+N 460 470 520 470 {lab=ibias}
+N 640 530 640 560 {lab=vss}
+N 640 500 660 500 {lab=vss}
+N 660 500 660 560 {lab=vss}
+N 580 500 600 500 {lab=pd}
+N 640 470 700 470 {lab=vbn}
+N 820 530 820 560 {lab=vss}
+N 820 500 840 500 {lab=vss}
+N 840 500 840 560 {lab=vss}
+N 760 500 780 500 {lab=pd}
+N 820 470 880 470 {lab=vcas}
+C {ipin.sym} 0 470 0 0 {name=p7 lab=pd}
+C {lab_pin.sym} 20 390 0 0 {name=l2 lab=vdd}
+C {lab_pin.sym} 20 560 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 160 470 0 1 {name=l4 lab=pdb}
+C {lab_pin.sym} 220 440 0 0 {name=l5 lab=pdb}
+C {lab_pin.sym} 340 470 0 1 {name=l6 lab=pgate}
+C {lab_pin.sym} 400 500 0 0 {name=l7 lab=pd}
+C {lab_pin.sym} 520 470 0 1 {name=l8 lab=ibias}
+C {lab_pin.sym} 580 500 0 0 {name=l9 lab=pd}
+C {lab_pin.sym} 700 470 0 1 {name=l10 lab=vbn}
+C {lab_pin.sym} 760 500 0 0 {name=l11 lab=pd}
+C {lab_pin.sym} 880 470 0 1 {name=l12 lab=vcas}
+C {sky130_fd_pr/pfet_01v8.sym} 80 440 0 0 {name=Minvp W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 80 500 0 0 {name=Minvn W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 440 0 0 {name=Mpgsw W=0.84 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 500 0 0 {name=Mibsw W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 500 0 0 {name=Mbnsw W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 500 0 0 {name=Mcassw W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {power-down} 0 340 0 0 0.4 0.4 {}
+T {minimum size, pdb drives
+one gate} -60 600 0 0 0.2 0.2 {layer=8}
+T {pgate to vdd, so Mpdio and
+Mpout carry no current} 200 600 0 0 0.2 0.2 {layer=8}
+T {holds the pin while the
+bench current is off} 400 600 0 0 0.2 0.2 {layer=8}
+T {tail gate and Mcopy off} 580 600 0 0 0.2 0.2 {layer=8}
+T {cascode gates off} 760 600 0 0 0.2 0.2 {layer=8}
+T {0.5 um long, for low leakage
+into the mirror nodes when off} 440 390 0 0 0.2 0.2 {layer=8}
+N 1000 530 1000 560 {lab=vss}
+N 1000 500 1020 500 {lab=vss}
+N 1020 500 1020 560 {lab=vss}
+N 940 500 960 500 {lab=pd}
+N 1000 470 1060 470 {lab=vbn_trim}
+C {lab_pin.sym} 940 500 0 0 {name=l13 lab=pd}
+C {lab_pin.sym} 1060 470 0 1 {name=l14 lab=vbn_trim}
+C {sky130_fd_pr/nfet_01v8.sym} 980 500 0 0 {name=Mtrimsw W=2 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {empties the 30 pF of trim gates in
+about 40 ns, so the trim current stops
+with pd and not through Rcas over a few us} 940 600 0 0 0.2 0.2 {layer=8}
