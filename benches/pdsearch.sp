@@ -11,7 +11,7 @@
 * calibration clocks, calibrates, and a fine ramp finds the residual. Then a reset
 * pulse starts a second calibration, a 1 us power-down cuts into its search, and after
 * the wait and the calibration a second fine ramp finds the residual again.
-.param wake_clocks=150 search_clocks=52 ramp_span=2.5m ramp_time=300n
+.param wake_clocks=200 search_clocks=52 ramp_span=2.5m ramp_time=300n
 .param t_release1=100n t_wake1=200n
 .param t_ramp0={t_wake1 + (wake_clocks + search_clocks)*10n} t_ramp1={t_ramp0 + ramp_time}
 .param t_reset={t_ramp1 + 10n} t_release2={t_reset + 20n}

@@ -22,11 +22,12 @@ def done_at(time):
 before = find_threshold(t, clock, q, inp, inn, vdd=vdd, t_start=p["t_ramp0"], t_stop=p["t_ramp1"])
 after = find_threshold(t, clock, q, inp, inn, vdd=vdd, t_start=p["t_ramp2"], t_stop=p["t_ramp3"])
 
-# current over the last half of each power-down, with both clocks running
+# Current over the last 100 ns of each 400 ns power-down, with both clocks running.
+# The first 200 ns carry the charging of the nodes that pd lets go.
 if not done_at(p["t_pd1"]) or done_at(p["t_stop"]):
     raise SystemExit("done is not high in the first power-down, or not low in the second")
-current_done = supply_current((p["t_pd0"] + p["t_pd1"]) / 2, p["t_pd1"])
-current_reset = supply_current((p["t_pd2"] + p["t_stop"]) / 2, p["t_stop"])
+current_done = supply_current(p["t_pd1"] - 100e-9, p["t_pd1"])
+current_reset = supply_current(p["t_stop"] - 100e-9, p["t_stop"])
 
 # Wake-up: from pd falling, the time after which every decision on the PRBS is right
 held = float(np.interp(p["t_pd0"], t, run["v(held)"]))

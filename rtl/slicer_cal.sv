@@ -9,7 +9,7 @@
 // to the code range. A power-down during the search holds the logic as a reset does,
 // and the search restarts only after the bias has had WAKE_CLOCKS clocks to return.
 module slicer_cal #(
-    parameter int WAKE_CLOCKS = 150
+    parameter int WAKE_CLOCKS = 200
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -252,3 +252,53 @@ two smallest levels. The first version took two decisions of the same level as t
 two points, and the near-zero spacing gave 8.7 ns at ss_cold (the same signoff sim
 runs). Each side now averages
 its decisions into one point a level before it interpolates or extends.
+
+## Threshold adjust lost a bit in the logic's bridge
+
+The first bench drive for thr was one source carrying the code as a voltage (0 to 63),
+split into bits by B-sources. A step from 0 to 51 ramps through every code in between
+within 10 ps, so the bit sources glitched many times in one time step, and d_cosim
+lost one of the final edges: a plain Verilog module that copied its input to its
+output read 51 as 19 (bit 5 missing), while single-bit steps came through. In the
+first thrstep run at tt the trim DAC therefore took code 20 + 32 and the moved
+threshold fell outside the bench's ramp. Each thr bit is now switched straight between
+its two values by one select source, and the thrstep run at tt then gave 0 errors on
+98 bits with a step of 0.93 mV (signoff sim at tt, schematic of the four undrawn blocks).
+
+## Clock select power-down, first cut
+
+With pdb added on top of both NMOS stacks of the clock select at the old sizes, the
+deciding edge (clk_data falling to clk falling) took 224.9 ps at ss_cold against
+195.3 ps before. Widening the output NMOS to 6 um made it worse, 226.7 ps, with the
+reset edge at 253 ps, because most of the loss was in the rise of ndata, which now
+also charged the pdb devices' drains, and a wider output stage loads ndata further.
+ndata now sits on top of the output stack, with pdb and ncal below it widened to 8 um
+since they are static while the data clock runs, and the clk_data PMOS and the data
+stack went to 2 um with small calb and pdb pull-ups. The deciding edge is 171.8 ps at
+ss_cold (the decision bench by signoff sim at the four corners, no mismatch).
+
+## cal during power-down
+
+With cal high while pd is high, the cal NAND of the clock select keeps toggling ncal
+at 100 MHz and the clock select draws 4.1 uA at ff_hot, against 0.16 uA with cal low
+(a deck of the clock select and StrongARM alone). The cal NAND has no pdb, so the
+logic drops cal when pd comes during the search, as it does for a reset. The output
+stack keeps ncal below pdb, so the StrongARM clock stays high either way.
+
+## Trim bias emptied through the cascode resistor
+
+The first power-down switches pulled vbn, vcas and the ibias pin to vss and left
+vbn_trim to follow through the cascode lift resistor Rcas (about 10 kohm) and the
+0.42 um vcas switch. Its 30 pF of trim gates then took a few microseconds to empty,
+so the trim DAC kept drawing current from the preamp loads well into a power-down, and
+a short power-down woke from a half-charged vbn_trim, which is not the slowest case.
+vbn_trim now has a switch of its own (2 um by 0.5 um), which empties it in about
+40 ns and adds about 1 fF and nanoamps of leakage at ff_hot against its 30 pF and
+20 uA.
+
+## Reruns of a signoff run folder
+
+Rerunning a signoff run folder with plain ngspice gave 193.6 ps of clock select delay
+where signoff printed 195.3 ps, because signoff runs ngspice in the compatibility mode
+hsa. A `.spiceinit` with `set ngbehavior=hsa` in the copied folder gives signoff's
+figures.
