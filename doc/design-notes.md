@@ -302,3 +302,24 @@ Rerunning a signoff run folder with plain ngspice gave 193.6 ps of clock select 
 where signoff printed 195.3 ps, because signoff runs ngspice in the compatibility mode
 hsa. A `.spiceinit` with `set ngbehavior=hsa` in the copied folder gives signoff's
 figures.
+
+## Bandwidth bought at ss_hot
+
+The preamp gave 407 MHz at ss_hot (ss, 1.62 V, 85 C, high R and C) on the extracted
+core, and about 373 MHz was expected once a drawn trim DAC adds 10 fF to each output.
+From preamp_op at ss_hot the output conductance was gm_d - gm_c + go = 525 - 375 + 114
+= 264 uS on about 103 fF. The cross-coupled loads went from 5 to 4 fingers and the
+diodes from 7 to 6, both at 1.75 um in place of 1.5 um, so k went from 5/7 to 2/3 with
+the diode width and the output common mode unchanged. That gave 294 uS, and 466 MHz at
+ss_hot extracted (454 MHz on the worst of 20 draws), for 0.7 to 1.0 dB of gain. The
+trim range and step did not move, since the trim current is referred to the input
+through the pair's gm alone (preamp_ac, trim and preamp_dc by signoff sim at the four
+corners, and preamp_ac at ss_hot with 20 samples).
+
+## Notch beside the outn riser
+
+With ten load units in place of twelve, each side's units moved one pitch, and an outn
+unit came to sit beside the outn riser, 1.6 um left of the centre. Its via2 pad stood
+15 nm below the 0.3 um metal3 track and left a 5 nm notch against the riser, which
+KLayout (m3.2) and Magic (met3.2) flagged as a metal3 spacing error. Both output
+tracks are now 0.33 um wide, as wide as their via pads.
