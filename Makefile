@@ -118,10 +118,10 @@ DRIFT_SAMPLES ?= 6
 drift: all
 	@mkdir -p build/drift
 	signoff sim signoff/slicer.toml calibrate --corner tt --samples $(DRIFT_SAMPLES) --at temp=$(DRIFT_TEMPS) \
-	  -j $(JOBS) --out build/drift/calibrate > build/drift/calibrate.txt
+	  -j $(JOBS) --out build/drift/calibrate > build/drift/calibrate.txt; status=$$?; cat build/drift/calibrate.txt; exit $$status
 	signoff sim signoff/slicer.toml drift --corner tt --samples $(DRIFT_SAMPLES) --at temp=$(DRIFT_TEMPS) \
-	  -j $(JOBS) --out build/drift/held > build/drift/held.txt
-	$(PYTHON) benches/drift_table.py build/drift | tee build/drift/drift.md
+	  -j $(JOBS) --out build/drift/held > build/drift/held.txt; status=$$?; cat build/drift/held.txt; exit $$status
+	$(PYTHON) benches/drift_table.py build/drift > build/drift/drift.md; status=$$?; cat build/drift/drift.md; exit $$status
 
 # plots of the datasheet, from the out folder of a whole sign-off run of the slicer
 RUN ?= build/signoff/slicer
