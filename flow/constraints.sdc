@@ -28,8 +28,32 @@ set_input_delay -clock clk -clock_fall -min 0.3 [get_ports q]
 set_input_delay -clock clk 2.0 [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
-# Trim code, calibration mode and done
-# These drive the trim DAC switches, the input switches and the clock select of the
-# slicer, and must settle within the half period before the next falling, deciding edge.
+# Power-down
+# pd is asynchronous to clk. It resets the search flip-flops while done is low, turns
+# the clock gate off and loads the wake count. Its fall only starts the wait, since cal
+# rises only once the count has run out, so a fall next to an edge can at most move the
+# end of the wait by a clock or two. Like rst_n, it is timed against this input delay
+# for recovery and the gate's setup, and removal and hold are dropped.
+set_input_delay -clock clk 2.0 [get_ports pd]
+set_false_path -hold -from [get_ports pd]
+
+# Code, calibration mode and done
+# cal drives the input switches and the clock select of the slicer, and code and done
+# go to the chip. They must settle within the half period before the next falling,
+# deciding edge.
 set_output_delay -clock clk -max 5.0 [get_ports {code[*] cal done}]
 set_output_delay -clock clk -min 0.0 [get_ports {code[*] cal done}]
+
+# Trim code and threshold adjust
+# trim drives the trim DAC's switches. During the search it is the code, and the first
+# decision after each change of the code is dropped, so trim has a whole period from the
+# clock edge, and the DAC half a period after that, before a decision that counts. At
+# the edge that raises done it moves through the adder to clamp(code + thr).
+set_output_delay -clock clk 0.0 [get_ports {trim[*]}]
+
+# thr changes asynchronously to clk and reaches trim through the adder and the clamp
+# alone, with no flip-flop on the way. We bound that combinational path by two data
+# clock periods (5 ns) and drop its hold check.
+set_input_delay -clock clk 0.0 [get_ports {thr[*]}]
+set_max_delay 5.0 -from [get_ports {thr[*]}] -to [get_ports {trim[*]}]
+set_false_path -hold -from [get_ports {thr[*]}]

@@ -18,6 +18,7 @@ from meas.waveform import read_raw, vector  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+SIM_ARGS = re.compile(r'sim_args=\["([^"]+)"\]')
 
 YIELD_DRAWS = 500
 OFFSET_SPAN = 25e-3
@@ -63,8 +64,30 @@ def write_deck(folder, source, params=None, extra=""):
             f".param vdd={float(setting('SIGNOFF_VDD'))!r}"]
     head += [f".param {name}={value!r}" for name, value in (params or {}).items()]
     deck = folder / "run.sp"
-    deck.write_text("\n".join(head) + "\n" + extra + body)
+    deck.write_text("\n".join(head) + "\n" + extra + link_cosim(folder, body))
     return deck
+
+
+def link_cosim(folder, text):
+    """The deck with each co-simulation binary linked into its run folder.
+
+    ngspice lowercases the deck, quoted strings too, so a project path with a capital
+    in it would name no file and d_cosim would run a logic without ports. The links
+    have lowercase names, relative to the folder where ngspice runs.
+    """
+    links = []
+
+    def link(match):
+        target = Path(match.group(1))
+        if not target.is_file():
+            raise BenchError(f"co-simulation binary {target} is missing; run make cosim")
+        name = f"cosim_{len(links)}.vvp"
+        (folder / name).unlink(missing_ok=True)
+        (folder / name).symlink_to(target.resolve())
+        links.append(name)
+        return f'sim_args=["./{name}"]'
+
+    return SIM_ARGS.sub(link, text)
 
 
 def figures(text, where):

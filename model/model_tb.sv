@@ -7,9 +7,12 @@ module model_tb;
   logic       clk_cal = 1'b1;
   logic       clk_data = 1'b1;
   logic       rst_n = 1'b0;
+  logic       pd = 1'b0;
+  logic [5:0] thr = 6'd0;
   real        vin = 0.0;
   logic       q;
   logic [5:0] code;
+  logic [5:0] trim;
   logic       cal;
   logic       done;
 
@@ -20,7 +23,8 @@ module model_tb;
       .vin     (vin),
       .clk_data(clk_data),
       .clk_cal (clk_cal),
-      .code    (code),
+      .pd      (pd),
+      .trim    (trim),
       .cal     (cal),
       .q       (q)
   );
@@ -28,8 +32,11 @@ module model_tb;
   slicer_cal calibration (
       .clk  (clk_cal),
       .rst_n(rst_n),
+      .pd   (pd),
       .q    (q),
+      .thr  (thr),
       .code (code),
+      .trim (trim),
       .cal  (cal),
       .done (done)
   );
@@ -40,7 +47,9 @@ module model_tb;
   real    offset_span = 25e-3;
   real    limit = 1.5e-3;
 
-  // reset, release between clock edges, count clocks until done
+  // Reset, release between clock edges, and count the rising edges of clk_cal from the
+  // release up to and including the one that raises done, as the calibrate bench counts
+  // them. done is read 1 ps after each edge, once the logic has updated it.
   task automatic calibrate(output integer clocks);
     rst_n = 1'b0;
     repeat (2) @(posedge clk_cal);
@@ -49,6 +58,7 @@ module model_tb;
     while (!done && clocks < 200) begin
       @(posedge clk_cal);
       clocks++;
+      #0.001;
     end
     if (!done) $fatal(1, "calibration did not finish within 200 clocks");
   endtask
@@ -65,7 +75,7 @@ module model_tb;
 
   integer clocks;
   integer passed;
-  real    unit;
+  real    measured_weight[6];
   real    half_nominal;
   real    residual;
   real    worst;
@@ -82,25 +92,24 @@ module model_tb;
     calibrate(clocks);
     $display("model_code = %0d", code);
     $display("model_cal_clocks = %0d", clocks);
-    $display("model_residual_mv = %.4f", 1e3 * slicer.threshold(code, 1'b0));
+    $display("model_residual_mv = %.4f", 1e3 * slicer.threshold(trim, 1'b0));
 
-    // Each draw keeps the measured unit weight and half shift as its mean and gives
-    // every bit the spread of its own number of units.
+    // Each draw keeps every bit's measured weight and the half shift as their means, and
+    // spreads each by the unit spread over that bit's 2^k units (two for the half cell).
     if (draws > 0) begin
-      unit = 0.0;
-      for (int bit_index = 0; bit_index < 6; bit_index++) unit += slicer.weight[bit_index];
-      unit = unit / 63.0;
+      for (int bit_index = 0; bit_index < 6; bit_index++)
+        measured_weight[bit_index] = slicer.weight[bit_index];
       half_nominal = slicer.half_shift;
       passed = 0;
       worst = 0.0;
       for (int draw = 0; draw < draws; draw++) begin
         slicer.offset = offset_span * (2.0 * uniform() - 1.0);
         for (int bit_index = 0; bit_index < 6; bit_index++)
-          slicer.weight[bit_index] = (2.0 ** bit_index) * unit
+          slicer.weight[bit_index] = measured_weight[bit_index]
               * (1.0 + unit_sigma * normal() / $sqrt(2.0 ** bit_index));
         slicer.half_shift = half_nominal * (1.0 + unit_sigma * normal() / $sqrt(2.0));
         calibrate(clocks);
-        residual = slicer.threshold(code, 1'b0);
+        residual = slicer.threshold(trim, 1'b0);
         if (residual < 0.0) residual = -residual;
         if (residual <= limit) passed++;
         if (residual > worst) worst = residual;

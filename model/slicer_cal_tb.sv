@@ -14,6 +14,14 @@ module slicer_cal_tb;
   localparam int CHECK_SCRIPT = 8;
   localparam int CHECK_RUNT = 9;
   localparam int CHECK_TIMEOUT = 10;
+  localparam int CHECK_CLAMP = 11;
+  localparam int CHECK_THR_SEARCH = 12;
+  localparam int CHECK_PD_HOLD = 13;
+  localparam int CHECK_PD_CLOCK = 14;
+  localparam int CHECK_WAKE = 15;
+  localparam int CHECK_PD_DONE = 16;
+  localparam int CHECK_NO_WAIT = 17;
+  localparam int CHECK_WAKE_CASE = 18;
 
   localparam int DONE_LIMIT = 64;
   localparam int WAIT_LIMIT = 100;
@@ -23,6 +31,8 @@ module slicer_cal_tb;
   logic clk = 1'b0;
   logic clock_running = 1'b1;
   logic rst_n = 1'b1;
+  logic pd = 1'b0;
+  logic [5:0] thr = 6'd0;
 
   always begin
     #5;
@@ -43,6 +53,7 @@ module slicer_cal_tb;
   logic       scripted = 1'b0;
   logic       q;
   logic [5:0] code;
+  logic [5:0] trim;
   logic       cal;
   logic       done;
 
@@ -52,7 +63,8 @@ module slicer_cal_tb;
       .vin     (vin),
       .clk_data(clk_data),
       .clk_cal (clk),
-      .code    (code),
+      .pd      (pd),
+      .trim    (trim),
       .cal     (cal),
       .q       (q_model)
   );
@@ -60,19 +72,61 @@ module slicer_cal_tb;
   slicer_cal dut (
       .clk  (clk),
       .rst_n(rst_n),
+      .pd   (pd),
       .q    (q),
+      .thr  (thr),
       .code (code),
+      .trim (trim),
       .cal  (cal),
       .done (done)
   );
+
+  // The same logic without the wake-up wait, on a slicer of its own with the same
+  // parameters. A power-down case whose search would also end right without the wait
+  // does not test it.
+  logic       eager_q;
+  logic [5:0] eager_code;
+  logic [5:0] eager_trim;
+  logic       eager_cal;
+  logic       eager_done;
+
+  slicer_model eager_slicer (
+      .vin     (vin),
+      .clk_data(clk_data),
+      .clk_cal (clk),
+      .pd      (pd),
+      .trim    (eager_trim),
+      .cal     (eager_cal),
+      .q       (eager_q)
+  );
+
+  slicer_cal #(
+      .WAKE_CLOCKS(0)
+  ) eager_logic (
+      .clk  (clk),
+      .rst_n(rst_n),
+      .pd   (pd),
+      .q    (eager_q),
+      .thr  (thr),
+      .code (eager_code),
+      .trim (eager_trim),
+      .cal  (eager_cal),
+      .done (eager_done)
+  );
+
+  int wake_clocks;
+  initial wake_clocks = dut.WAKE_CLOCKS;
 
   // case bookkeeping
   string       case_name = "";
   real         case_delay = 0.6;
   bit          claimed = 1'b1;
   bit          tracking = 1'b0;
-  logic [15:0] failed_kinds = '0;
+  bit          mode_case = 1'b0;
+  logic [31:0] failed_kinds = '0;
   int          failures = 0;
+  int          mode_failures = 0;
+  int          mode_runs = 0;
   int          unclaimed_failures = 0;
   int          runs = 0;
   int          scripted_runs = 0;
@@ -90,6 +144,14 @@ module slicer_cal_tb;
       CHECK_SCRIPT:  return "directed step";
       CHECK_RUNT:    return "gated clock pulse";
       CHECK_TIMEOUT: return "done missing";
+      CHECK_CLAMP:      return "trim against clamp(code + thr)";
+      CHECK_THR_SEARCH: return "thr during the search";
+      CHECK_PD_HOLD:    return "held during power-down";
+      CHECK_PD_CLOCK:   return "gated clock during power-down";
+      CHECK_WAKE:       return "wake-up wait";
+      CHECK_PD_DONE:    return "kept through power-down after done";
+      CHECK_NO_WAIT:    return "reset without wait";
+      CHECK_WAKE_CASE:  return "search without the wait also right";
       default:       return "unknown check";
     endcase
   endfunction
@@ -101,6 +163,7 @@ module slicer_cal_tb;
       failed_kinds[kind] = 1'b1;
       if (claimed) begin
         failures++;
+        if (mode_case) mode_failures++;
         $display("FAIL %s: %s: %s", kind_name(kind), case_name, what);
       end else begin
         unclaimed_failures++;
@@ -163,14 +226,26 @@ module slicer_cal_tb;
         -3.0 * weight[0] - half_shift - moved(63);
   endfunction
 
+  // Every case starts with the trim current settled, whatever the case before did.
   task automatic load_slicer(input real noise, input int seed);
-    for (int bit_index = 0; bit_index < 6; bit_index++) slicer.weight[bit_index] = weight[bit_index];
-    slicer.offset     = offset;
-    slicer.half_shift = half_shift;
-    slicer.gain       = 7.0;
-    slicer.noise_rms  = noise;
-    slicer.seed       = seed;
-    slicer.delay_ns   = case_delay;
+    for (int bit_index = 0; bit_index < 6; bit_index++) begin
+      slicer.weight[bit_index] = weight[bit_index];
+      eager_slicer.weight[bit_index] = weight[bit_index];
+    end
+    slicer.offset           = offset;
+    slicer.half_shift       = half_shift;
+    slicer.gain             = 7.0;
+    slicer.noise_rms        = noise;
+    slicer.seed             = seed;
+    slicer.delay_ns         = case_delay;
+    slicer.wake_start       = -1.0;
+    eager_slicer.offset     = offset;
+    eager_slicer.half_shift = half_shift;
+    eager_slicer.gain       = 7.0;
+    eager_slicer.noise_rms  = noise;
+    eager_slicer.seed       = seed;
+    eager_slicer.delay_ns   = case_delay;
+    eager_slicer.wake_start = -1.0;
   endtask
 
   // scripted decisions: bit 7 the settling decision, bits 6 to 0 the seven votes in order
@@ -210,20 +285,29 @@ module slicer_cal_tb;
 
   always @(negedge slicer.clk_sa) begin
     shown_cal  <= #(slicer.delay_ns) slicer.cal;
-    shown_code <= #(slicer.delay_ns) slicer.code;
+    shown_code <= #(slicer.delay_ns) slicer.trim;
   end
 
   always @(negedge clk)
     if (scripted)
       q_script <= #(case_delay) script_bit(reference_done ? edge_index + 65 : edge_index + 1);
 
-  // The schedule: cal rises on the first edge after release, the next decision is the
-  // first after the mode change and is dropped, then each of six steps drops one
-  // settling decision and counts seven.
-  always @(posedge clk or negedge rst_n) begin
+  // reference wake-up wait, loaded by pd and cleared by a low rst_n on a clock edge
+  int reference_wait = 0;
+
+  always @(posedge clk or posedge pd)
+    if (pd === 1'b1) reference_wait <= wake_clocks;
+    else if (rst_n !== 1'b1) reference_wait <= 0;
+    else if (reference_wait > 0) reference_wait <= reference_wait - 1;
+
+  // The schedule: cal rises on the first edge after release, or after the wake-up wait,
+  // the next decision is the first after the mode change and is dropped, then each of
+  // six steps drops one settling decision and counts seven. A power-down before done
+  // holds the search as a reset does.
+  always @(posedge clk or negedge rst_n or posedge pd) begin
     int step, slot;
     logic keep;
-    if (!rst_n) begin
+    if (!rst_n || (pd === 1'b1 && !reference_done)) begin
       edge_index      = 0;
       step_ones       = 0;
       step_votes      = '0;
@@ -232,7 +316,7 @@ module slicer_cal_tb;
       reference_trial = 6'd32;
       reference_cal   = 1'b0;
       reference_done  = 1'b0;
-    end else if (!reference_done) begin
+    end else if (!reference_done && !(edge_index == 0 && reference_wait != 0)) begin
       edge_index++;
       if (edge_index == 1) reference_cal = 1'b1;
       else if (edge_index >= 3) begin
@@ -276,9 +360,9 @@ module slicer_cal_tb;
                                  edge_index, code, cal, done, reference_code, reference_cal,
                                  reference_done, last_votes));
 
-  // order of cal, clock select and done
+  // order of cal, clock select and done; pd, like rst_n, may drop cal at any time
   always @(cal)
-    if (tracking && rst_n === 1'b1 && clk !== 1'b1)
+    if (tracking && rst_n === 1'b1 && pd === 1'b0 && clk !== 1'b1)
       fail(CHECK_ORDER, $sformatf({"cal changed to %b while clk_cal was low, so the clock ",
                                    "select moved next to a sampling edge"}, cal));
 
@@ -367,6 +451,8 @@ module slicer_cal_tb;
   task automatic begin_case(input string name);
     tracking = 1'b0;
     clock_running = 1'b1;
+    pd = 1'b0;
+    thr = 6'd0;
     if (rst_n) begin
       @(posedge clk);
       #3;
@@ -382,6 +468,7 @@ module slicer_cal_tb;
     tracking = 1'b0;
     frozen_watch = 1'b0;
     scripted = 1'b0;
+    mode_case = 1'b0;
   endtask
 
   // when a case resets again, and what clk_cal does meanwhile
@@ -571,6 +658,359 @@ module slicer_cal_tb;
 
   string clock_state_name[3] = '{"clk_cal running", "clk_cal stopped low", "clk_cal stopped high"};
 
+  // threshold adjust, two's complement, clamped to the code range
+  function automatic logic [5:0] clamped(input logic [5:0] at_code, input logic [5:0] at_thr);
+    int sum;
+    sum = int'(at_code) + (at_thr[5] ? int'(at_thr) - 64 : int'(at_thr));
+    return sum < 0 ? 6'd0 : sum > 63 ? 6'd63 : 6'(sum);
+  endfunction
+
+  // During the search the trim DAC takes the code, whatever thr does.
+  bit thr_watch = 1'b0;
+
+  always @(trim or code or thr or done or negedge clk) begin
+    #0.001;
+    if (tracking && thr_watch && done === 1'b0 && trim !== code)
+      fail(CHECK_THR_SEARCH, $sformatf("trim %0d while the search holds code %0d, thr %0d", trim,
+                                       code, $signed(thr)));
+  end
+
+  // thr stepped every 2.5 ns, on and between the clock edges
+  bit thr_stepping = 1'b0;
+  int thr_seed = 7;
+
+  always begin
+    #2.5;
+    if (thr_stepping) thr = 6'($random(thr_seed));
+  end
+
+  // held as in reset while pd is high before done
+  bit hold_watch = 1'b0;
+
+  always @(code or trim or cal or done or posedge hold_watch) begin
+    #0.001;
+    if (tracking && hold_watch && (code !== 6'd32 || trim !== 6'd32 || cal !== 1'b0 || done !== 1'b0))
+      fail(CHECK_PD_HOLD, $sformatf("with pd high: code %0d trim %0d cal %b done %b", code, trim, cal,
+                                    done));
+  end
+
+  // kept through a power-down after done
+  bit         keep_watch = 1'b0;
+  logic [5:0] kept_code;
+  logic [5:0] kept_trim;
+
+  always @(code or trim or cal or done or posedge keep_watch) begin
+    #0.001;
+    if (tracking && keep_watch &&
+        (code !== kept_code || trim !== kept_trim || cal !== 1'b0 || done !== 1'b1))
+      fail(CHECK_PD_DONE, $sformatf({"code %0d trim %0d cal %b done %b, kept from before the ",
+                                     "power-down code %0d trim %0d"}, code, trim, cal, done,
+                                    kept_code, kept_trim));
+  end
+
+  always @(posedge dut.gated_clk)
+    if (tracking && pd === 1'b1) fail(CHECK_PD_CLOCK, "the gated clock ran while pd was high");
+
+  task automatic begin_mode_case(input string name, input int target_code, input real noise,
+                                 input int seed);
+    begin_case(name);
+    mode_case = 1'b1;
+    set_weights(1.0, 0.0);
+    half_shift = -0.475 * weight[0];
+    offset = offset_for(target_code, 0.5);
+    load_slicer(noise, seed);
+    runs++;
+    mode_runs++;
+  endtask
+
+  // Rising edges of clk from now to the one that raises cal and the one that raises done.
+  task automatic count_to_done(input int cal_expected, input int done_expected, input int kind,
+                               input string from);
+    int clocks, cal_clock, done_clock;
+    clocks = 0;
+    cal_clock = 0;
+    done_clock = 0;
+    while (done_clock == 0 && clocks < wake_clocks + WAIT_LIMIT) begin
+      @(posedge clk);
+      clocks++;
+      #0.001;
+      if (cal_clock == 0 && cal === 1'b1) cal_clock = clocks;
+      if (done === 1'b1) done_clock = clocks;
+    end
+    if (done_clock == 0)
+      fail(CHECK_TIMEOUT, $sformatf("no done within %0d clocks of %s", clocks, from));
+    else if (cal_clock != cal_expected || done_clock != done_expected)
+      fail(kind, $sformatf("cal rose on clock %0d and done on clock %0d after %s, not on %0d and %0d",
+                           cal_clock, done_clock, from, cal_expected, done_expected));
+  endtask
+
+  // pd high for hold_ns, delay ns from now, with clk_cal running or stopped meanwhile;
+  // a stopped clock starts again 10 ns after pd falls
+  task automatic power_down(input real delay, input real hold_ns, input int clock_state,
+                            input bit held);
+    if (clock_state != CLOCK_RUNNING) stop_clock(clock_state == CLOCK_STOPPED_HIGH);
+    #(delay);
+    pd = 1'b1;
+    #0.1;
+    hold_watch = held;
+    #(hold_ns - 0.1);
+    hold_watch = 1'b0;
+    pd = 1'b0;
+    if (clock_state != CLOCK_RUNNING) begin
+      #10;
+      clock_running = 1'b1;
+    end
+  endtask
+
+  // A search that starts when pd falls decides with the trim current still settling.
+  task automatic check_wake_case();
+    int ideal, error;
+    ideal = ideal_code();
+    error = int'(eager_code) - ideal;
+    if (eager_done === 1'b1 && error >= -1 && error <= 1)
+      fail(CHECK_WAKE_CASE, $sformatf({"the logic without the wait also ended at code %0d, ideal ",
+                                       "%0d, so the case does not test the wait"}, eager_code,
+                                      ideal));
+  endtask
+
+  // every thr on one calibrated code
+  task automatic thr_sweep(input int target_code, input int seed);
+    int clocks;
+    bit reached;
+    begin_mode_case($sformatf("thr from -32 to 31 on code %0d", target_code), target_code, 0.0, seed);
+    release_reset();
+    wait_done(clocks, reached);
+    if (reached) begin
+      check_final(1'b1);
+      if (code !== 6'(target_code))
+        fail(CHECK_CLAMP, $sformatf("calibrated to code %0d, so code %0d was not swept", code,
+                                    target_code));
+      @(negedge clk);
+      frozen_watch = 1'b1;
+      for (int value = -32; value < 32; value++) begin
+        thr = 6'(value);
+        #0.5;
+        if (trim !== clamped(code, thr))
+          fail(CHECK_CLAMP, $sformatf("code %0d thr %0d: trim %0d, not %0d", code, value, trim,
+                                      clamped(code, thr)));
+      end
+      repeat (2) @(posedge clk);
+    end
+    end_case();
+  endtask
+
+  // thr stepped through a whole search, against the same case with thr at 0
+  task automatic thr_during_search(input int target_code, input int seed);
+    int         clocks, steady_clocks;
+    bit         reached;
+    logic [5:0] steady_code;
+
+    begin_mode_case($sformatf("code %0d with thr at 0", target_code), target_code, corner_noise[0],
+                    seed);
+    release_reset();
+    wait_done(steady_clocks, reached);
+    steady_code = code;
+    end_case();
+
+    begin_mode_case($sformatf("code %0d with thr stepped through the search", target_code),
+                    target_code, corner_noise[0], seed);
+    thr_watch = 1'b1;
+    thr_stepping = 1'b1;
+    release_reset();
+    wait_done(clocks, reached);
+    thr_stepping = 1'b0;
+    thr_watch = 1'b0;
+    if (reached) begin
+      if (code !== steady_code || clocks != steady_clocks)
+        fail(CHECK_THR_SEARCH, $sformatf({"code %0d after %0d clocks, against code %0d after %0d ",
+                                          "clocks with thr at 0 on the same decisions' noise"}, code,
+                                         clocks, steady_code, steady_clocks));
+      #0.5;
+      if (trim !== clamped(code, thr))
+        fail(CHECK_CLAMP, $sformatf("code %0d thr %0d after done: trim %0d, not %0d", code,
+                                    $signed(thr), trim, clamped(code, thr)));
+      hold_after_done();
+    end
+    end_case();
+  endtask
+
+  // pd in mid-search: held as in reset, the wake-up wait, then a whole search
+  task automatic pd_mid_search(input int target_code, input int pd_edge, input real delay,
+                               input real hold_ns, input int clock_state, input int seed);
+    begin_mode_case($sformatf("code %0d, pd for %0.1f ns %0d clocks after release, %s",
+                              target_code, hold_ns, pd_edge, clock_state_name[clock_state]),
+                    target_code, corner_noise[0], seed);
+    release_reset();
+    repeat (clock_state == CLOCK_STOPPED_HIGH ? pd_edge - 1 : pd_edge) @(posedge clk);
+    power_down(delay, hold_ns, clock_state, 1'b1);
+    count_to_done(wake_clocks + 1, wake_clocks + 50, CHECK_WAKE, "the fall of pd");
+    check_final(1'b0);
+    check_wake_case();
+    hold_after_done();
+    end_case();
+  endtask
+
+  // pd after done, with thr applied: code, trim and done kept, no new search; then a
+  // plain reset, once the trim current has settled again
+  task automatic pd_after_done(input int target_code, input int thr_value, input real hold_ns,
+                               input int clock_state, input int seed);
+    begin_mode_case($sformatf("code %0d, thr %0d, pd for %0.1f ns after done, %s", target_code,
+                              thr_value, hold_ns, clock_state_name[clock_state]), target_code,
+                    corner_noise[0], seed);
+    release_reset();
+    finish_run(corner_noise[0]);
+    thr = 6'(thr_value);
+    #0.5;
+    if (trim !== clamped(code, thr))
+      fail(CHECK_CLAMP, $sformatf("code %0d thr %0d: trim %0d, not %0d", code, thr_value, trim,
+                                  clamped(code, thr)));
+    kept_code = code;
+    kept_trim = trim;
+    keep_watch = 1'b1;
+    power_down(3.0, hold_ns, clock_state, 1'b0);
+    repeat (wake_clocks + 60) @(posedge clk);
+    keep_watch = 1'b0;
+
+    #3;
+    assert_reset();
+    repeat (2) @(posedge clk);
+    release_reset();
+    count_to_done(1, 50, CHECK_NO_WAIT, "a plain reset after the wake-up");
+    check_final(1'b0);
+    hold_after_done();
+    end_case();
+  endtask
+
+  // A reset soon after a power-down clears the wait. The trim current is still
+  // settling, so only the clocks are checked.
+  task automatic reset_soon_after_pd(input int target_code, input int seed);
+    begin_mode_case($sformatf("code %0d, reset 20 clocks after a power-down after done",
+                              target_code), target_code, corner_noise[0], seed);
+    release_reset();
+    finish_run(corner_noise[0]);
+    power_down(3.0, 200.0, CLOCK_RUNNING, 1'b0);
+    repeat (20) @(posedge clk);
+    #3;
+    assert_reset();
+    repeat (2) @(posedge clk);
+    release_reset();
+    count_to_done(1, 50, CHECK_NO_WAIT, "a reset 20 clocks after pd fell");
+    end_case();
+  endtask
+
+  // rst_n released while pd is high: the search waits after pd falls. From done, rst_n is
+  // asserted inside the power-down too.
+  task automatic release_during_pd(input int target_code, input bit from_done, input int seed);
+    begin_mode_case($sformatf("code %0d, rst_n released while pd is high%s", target_code,
+                              from_done ? ", reset and pd after done" : ""), target_code,
+                    corner_noise[0], seed);
+    if (from_done) begin
+      release_reset();
+      finish_run(corner_noise[0]);
+      #3;
+      pd = 1'b1;
+      repeat (3) @(posedge clk);
+      #3;
+      assert_reset();
+      repeat (2) @(posedge clk);
+    end else begin
+      #3;
+      pd = 1'b1;
+      repeat (3) @(posedge clk);
+    end
+    release_reset();
+    hold_watch = 1'b1;
+    repeat (20) @(posedge clk);
+    @(negedge clk);
+    #2;
+    hold_watch = 1'b0;
+    pd = 1'b0;
+    count_to_done(wake_clocks + 1, wake_clocks + 50, CHECK_WAKE, "the fall of pd");
+    check_final(1'b0);
+    check_wake_case();
+    hold_after_done();
+    end_case();
+  endtask
+
+  // A reset held low across the fall of pd clears the wait. It is held until 10 clocks
+  // before the wait would have ended, so that a count run down under reset would still
+  // show, while the trim current has had nearly the whole wait to settle.
+  task automatic reset_across_pd(input int target_code, input bit from_done,
+                                 input int clock_state, input int seed);
+    begin_mode_case($sformatf("code %0d, reset held across the fall of pd%s, %s", target_code,
+                              from_done ? " after done" : "", clock_state_name[clock_state]),
+                    target_code, corner_noise[0], seed);
+    if (from_done) begin
+      release_reset();
+      finish_run(corner_noise[0]);
+      #3;
+      assert_reset();
+    end
+    if (clock_state != CLOCK_RUNNING) stop_clock(clock_state == CLOCK_STOPPED_HIGH);
+    #3;
+    pd = 1'b1;
+    #0.1;
+    hold_watch = 1'b1;
+    #40;
+    hold_watch = 1'b0;
+    pd = 1'b0;
+    if (clock_state != CLOCK_RUNNING) begin
+      #10;
+      clock_running = 1'b1;
+    end
+    repeat (wake_clocks - 10) @(posedge clk);
+    release_reset();
+    count_to_done(1, 50, CHECK_NO_WAIT, "the release");
+    check_final(1'b0);
+    hold_after_done();
+    end_case();
+  endtask
+
+  int mode_codes[8] = '{44, 19, 56, 8, 60, 3, 50, 13};
+
+  task automatic mode_suite();
+    int seed;
+    seed = 5000;
+
+    // thr on every code, and stepped through searches
+    for (int target = 0; target < 64; target++) thr_sweep(target, seed + target);
+    seed += 64;
+    for (int index = 0; index < 8; index++) thr_during_search(carry_codes[index], seed + index);
+    seed += 8;
+
+    // pd in mid-search, on and around step boundaries, 1 us, 10 ns and 0.5 ns long
+    for (int index = 0; index < 9; index++) begin
+      pd_mid_search(mode_codes[index%8], reset_edges[index], 3.0, 1000.0, CLOCK_RUNNING, seed);
+      pd_mid_search(mode_codes[(index+3)%8], reset_edges[index], 7.0, 10.0, CLOCK_RUNNING,
+                    seed + 1);
+      seed += 2;
+    end
+    pd_mid_search(44, 27, 1.0, 0.5, CLOCK_RUNNING, seed);
+    pd_mid_search(19, 27, 6.0, 0.5, CLOCK_RUNNING, seed + 1);
+    pd_mid_search(56, 12, 4.0, 200.0, CLOCK_STOPPED_LOW, seed + 2);
+    pd_mid_search(8, 12, 4.0, 200.0, CLOCK_STOPPED_HIGH, seed + 3);
+    seed += 4;
+
+    // pd after done, with thr at 0, inside the range and at both of its ends
+    pd_after_done(44, 0, 1000.0, CLOCK_RUNNING, seed);
+    pd_after_done(19, 7, 1000.0, CLOCK_RUNNING, seed + 1);
+    pd_after_done(60, 31, 10.0, CLOCK_RUNNING, seed + 2);
+    pd_after_done(3, -32, 0.5, CLOCK_RUNNING, seed + 3);
+    pd_after_done(50, -5, 200.0, CLOCK_STOPPED_LOW, seed + 4);
+    pd_after_done(13, 12, 200.0, CLOCK_STOPPED_HIGH, seed + 5);
+    reset_soon_after_pd(44, seed + 6);
+    seed += 7;
+
+    // rst_n released in power-down, and a reset held across the fall of pd
+    release_during_pd(44, 1'b0, seed);
+    release_during_pd(19, 1'b1, seed + 1);
+    reset_across_pd(56, 1'b0, CLOCK_RUNNING, seed + 2);
+    reset_across_pd(8, 1'b1, CLOCK_RUNNING, seed + 3);
+    reset_across_pd(50, 1'b0, CLOCK_STOPPED_LOW, seed + 4);
+    reset_across_pd(13, 1'b1, CLOCK_STOPPED_HIGH, seed + 5);
+  endtask
+
+
   // The logic takes q on the rising edge, half a period after the deciding edge, so it
   // claims decision delays below 5 ns only. From 5 ns on, each decision reaches the
   // logic a clock late. The dropped settling decision hides that from the model runs,
@@ -676,9 +1116,15 @@ module slicer_cal_tb;
     for (int index = 0; index < 14; index++) delay_suite(claimed_delays[index], 1000 + 100 * index);
     for (int index = 0; index < 8; index++) delay_suite(unclaimed_delays[index], 3000 + 100 * index);
 
-    $display({"%0d calibrations, %0d of them on scripted decisions; %0d failed checks at ",
-              "unclaimed delays, not counted"}, runs, scripted_runs, unclaimed_failures);
+    // threshold adjust and power-down
+    case_delay = corner_delay[0];
+    mode_suite();
+
+    $display({"%0d calibrations, %0d of them on scripted decisions and %0d in the thr and pd ",
+              "cases; %0d failed checks at unclaimed delays, not counted"}, runs, scripted_runs,
+             mode_runs, unclaimed_failures);
     $display("failures = %0d", failures);
+    $display("mode_failures = %0d", mode_failures);
     $finish;
   end
 

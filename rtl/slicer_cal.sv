@@ -22,9 +22,12 @@ module slicer_cal #(
     output logic       done
 );
 
-  logic       gated_clk;
-  logic       search_rst_n;
-  logic [7:0] wake_count;
+  localparam int WAKE_BITS = $clog2(WAKE_CLOCKS + 2);
+  localparam logic [WAKE_BITS-1:0] WAKE_LOAD = WAKE_CLOCKS;
+
+  logic                 gated_clk;
+  logic                 search_rst_n;
+  logic [WAKE_BITS-1:0] wake_count;
   logic       searching;
   logic [5:0] trial;
   logic [2:0] phase;
@@ -36,9 +39,9 @@ module slicer_cal #(
   logic [7:0] adjusted;
 
   // A power-down before done holds the search in reset. Once done is high the code
-  // and done are kept through a power-down. If pd rises next to the edge that raises
-  // done, the hold either finds done high and lets go, or clears done and then keeps
-  // itself asserted through !done until pd falls.
+  // and done are kept through a power-down. done feeds its own reset here, so a pd that
+  // rises within the clock-to-output time of the edge that raises done can give a runt
+  // reset that clears code but not done. The next reset calibrates again.
   assign search_rst_n = rst_n && !(pd && !done);
 
   // clock stops once the code is frozen, and during power-down
@@ -49,12 +52,14 @@ module slicer_cal #(
   );
 
   // Wake-up wait, on the free-running clock. pd loads the count at once, and it runs
-  // down after pd falls. A low rst_n clears it, so a plain reset starts the search on
-  // the first clock and a reset held across the fall of pd does not wait.
+  // down after pd falls. A low rst_n clears it on a clock edge, so a plain reset starts
+  // the search on the first clock and a reset held across the fall of pd does not
+  // wait. The count has no value at power-up until clk rises once with rst_n low, since
+  // a second asynchronous control on the same register does not synthesise here.
   always_ff @(posedge clk or posedge pd) begin
-    if (pd) wake_count <= 8'(WAKE_CLOCKS);
-    else if (!rst_n) wake_count <= 8'd0;
-    else if (wake_count != 8'd0) wake_count <= wake_count - 8'd1;
+    if (pd) wake_count <= WAKE_LOAD;
+    else if (!rst_n) wake_count <= '0;
+    else if (wake_count != '0) wake_count <= wake_count - 1'b1;
   end
 
   // majority of seven
@@ -76,7 +81,7 @@ module slicer_cal #(
       phase     <= 3'd0;
       votes     <= 3'd0;
     end else if (!cal) begin
-      if (!done && wake_count == 8'd0) cal <= 1'b1;
+      if (!done && wake_count == '0) cal <= 1'b1;
     end else if (!searching) begin
       // first decision after the mode change is dropped
       searching <= 1'b1;

@@ -88,3 +88,43 @@ def test_overdrive_delays_refuse_a_missing_side():
     levels = np.repeat([20, 10, 5, 2, 1], 4) * 1e-3
     with pytest.raises(BenchError):
         model_bench.overdrive_delays(np.repeat(np.arange(5), 4), levels, np.full(20, 0.6e-9))
+
+
+def model_run(tmp_path, weights, draws):
+    values = {"gain": 7.0, "offset": 3e-3, "half_shift": -0.475 * weights[0], "delay_ns": 0.6,
+              "noise_rms": 0.0, "draws": draws, "unit_sigma": 0.0, "offset_span": 25e-3,
+              "limit": 1.5e-3, "seed": 11}
+    values.update({f"w{bit}": weight for bit, weight in enumerate(weights)})
+    return model_bench.icarus(tmp_path / "model", values)
+
+
+def test_model_counts_clocks_as_the_calibrate_bench(tmp_path):
+    # rising edges of clk_cal after the release up to the one that raises done
+    found = model_run(tmp_path, [0.94e-3 * 2 ** bit for bit in range(6)], 0)
+    assert found["model_cal_clocks"] == 50
+    assert found["model_code"] == 29
+
+
+def test_yield_draws_keep_each_bit_weight(tmp_path):
+    # Bit 5 of 24 units leaves 22.6 mV of reach below code 32, so offsets near +25 mV
+    # stay out of reach. Draws rebuilt from the mean unit would reach 26.3 mV and pass.
+    binary = model_run(tmp_path / "binary", [0.94e-3 * 2 ** bit for bit in range(6)], 200)
+    short = model_run(tmp_path / "short", [0.94e-3 * 2 ** bit for bit in range(5)] + [24 * 0.94e-3], 200)
+    assert binary["yield_pct"] == 100
+    assert 85 < short["yield_pct"] < 99
+
+
+def test_link_cosim_names_the_binary_in_lowercase(tmp_path):
+    binary = tmp_path / "Build" / "Logic.vvp"
+    binary.parent.mkdir()
+    binary.write_text("#! vvp\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    text = model_bench.link_cosim(run, f'.model logic d_cosim simulation="ivlng" sim_args=["{binary}"]\n')
+    assert text == '.model logic d_cosim simulation="ivlng" sim_args=["./cosim_0.vvp"]\n'
+    assert (run / "cosim_0.vvp").resolve() == binary.resolve()
+
+
+def test_link_cosim_refuses_a_missing_binary(tmp_path):
+    with pytest.raises(BenchError):
+        model_bench.link_cosim(tmp_path, 'sim_args=["/no/such/slicer_cal.vvp"]\n')
