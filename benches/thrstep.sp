@@ -8,10 +8,11 @@
 
 * Calibration from 32 ns. thr goes to thr_steps once done, and a ramp finds the moved
 * threshold and holds it. PRBS7 5 mV either side of it from t_prbs0 while thr is back
-* at 0, then thr returns to thr_steps just after a sampling edge at t_thr1. -13 steps
-* take the applied code across the 31/32 carry, so most switches of the DAC move.
+* at 0, then thr returns to thr_steps at t_thr1, 100 ps ahead of a sampling edge, so
+* the second data clock after the change comes only 2.5 ns later. -13 steps take the
+* applied code across the 31/32 carry, so most switches of the DAC move.
 .param t_release=32n t_thr0=560n t_ramp0=580n t_ramp1=880n t_prbs0=890n
-.param t_back=900n t_thr1={(floor(1000n*fclk) + 0.5)/fclk + 150p} t_stop={t_thr1 + 100/fclk}
+.param t_back=900n t_thr1={(floor(1000n*fclk) + 0.5)/fclk - 100p} t_stop={t_thr1 + 100/fclk}
 .param thr_steps=-13 ramp_low=-20m ramp_high=-6m swing=5m
 .param thr_from=0 thr_to={thr_steps}
 
