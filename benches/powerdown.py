@@ -1,8 +1,8 @@
 """Figures of the powerdown bench: current in power-down, wake-up and threshold move."""
 import numpy as np
 
-from post import Run, report
-from meas.threshold import crossings, find_threshold, sampling_edges
+from post import Run, decisions_around, report
+from meas.threshold import crossings, find_threshold
 
 run = Run("powerdown.raw")
 p, t, vdd = run.params, run.time, run.vdd
@@ -34,11 +34,7 @@ current_reset = supply_current(p["t_stop"] - 100e-9, p["t_stop"])
 
 # Wake-up: from pd falling, the time after which every decision on the PRBS is right
 held = float(np.interp(p["t_pd0"], t, run["v(held)"]))
-edges, period = sampling_edges(t, clock, vdd, p["t_pd1"], p["t_ramp2"] - 10e-9)
-differential = np.interp(edges, t, inp - inn) - held
-if np.min(np.abs(differential)) < 0.8 * p["swing"]:
-    raise SystemExit(f"input only {np.min(np.abs(differential)) * 1e3:.3g} mV from the held threshold")
-decided = np.interp(edges + 0.95 * period, t, q) > vdd / 2
+edges, differential, decided = decisions_around(run, held, p["t_pd1"], p["t_ramp2"] - 10e-9, p["swing"])
 wrong = np.nonzero(decided != (differential > 0))[0]
 if wrong.size and wrong[-1] + 1 >= edges.size:
     raise SystemExit("decisions are still wrong at the end of the wake-up window")

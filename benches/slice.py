@@ -1,9 +1,9 @@
 """Figures of the slice bench: errors, delays and power."""
 import numpy as np
 
-from post import Run, report
+from post import Run, decisions_around, report
 from meas.delay import clock_to_output, worst_delay
-from meas.threshold import crossings, sampling_edges
+from meas.threshold import crossings
 
 run = Run("slice.raw")
 p, t, vdd = run.params, run.time, run.vdd
@@ -12,12 +12,7 @@ start, stop = p["t_prbs0"] + 2 / p["fclk"], t[-1]
 
 # decisions against the held threshold
 held = float(np.interp(p["t_prbs0"], t, run["v(held)"]))
-edges, period = sampling_edges(t, clock, vdd, start, stop)
-edges = edges[edges + 0.95 * period <= t[-1]]
-differential = np.interp(edges, t, run["v(inp)"] - run["v(inn)"]) - held
-if np.min(np.abs(differential)) < 0.8 * p["swing"]:
-    raise SystemExit(f"input only {np.min(np.abs(differential)) * 1e3:.3g} mV from the held threshold")
-decided = np.interp(edges + 0.95 * period, t, run["v(q)"]) > vdd / 2
+edges, differential, decided = decisions_around(run, held, start, stop, p["swing"])
 errors = int(np.count_nonzero(decided != (differential > 0)))
 
 # clock to output, the worse of q and qb

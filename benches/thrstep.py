@@ -1,21 +1,14 @@
 """Figures of the thrstep bench: errors around the moved threshold after thr changes."""
 import numpy as np
 
-from post import Run, report
-from meas.threshold import sampling_edges
+from post import Run, decisions_around, report
 
 run = Run("thrstep.raw")
-p, t, vdd = run.params, run.time, run.vdd
+p, t = run.params, run.time
 
 # decisions from the second sampling edge after thr changed
 held = float(np.interp(p["t_prbs0"], t, run["v(held)"]))
-edges, period = sampling_edges(t, run["v(clk_data)"], vdd, p["t_thr1"], t[-1])
-edges = edges[1:]
-edges = edges[edges + 0.95 * period <= t[-1]]
-differential = np.interp(edges, t, run["v(inp)"] - run["v(inn)"]) - held
-if np.min(np.abs(differential)) < 0.8 * p["swing"]:
-    raise SystemExit(f"input only {np.min(np.abs(differential)) * 1e3:.3g} mV from the held threshold")
-decided = np.interp(edges + 0.95 * period, t, run["v(q)"]) > vdd / 2
+edges, differential, decided = decisions_around(run, held, p["t_thr1"], t[-1], p["swing"], skip=1)
 errors = int(np.count_nonzero(decided != (differential > 0)))
 
 # the held threshold has to lie inside the ramp, away from its ends
