@@ -56,12 +56,14 @@ foreach code $codes
   let vod = v(outp) - v(outn)
   let th = -1
   meas dc th when vod=0 cross=1 > /dev/null
-  if th eq -1
-    set ok = 0
-  end
   let th_mv = th * 1e3
   set th$code = "$&th_mv"
   let thresholds[c] = th_mv
+  if th eq -1
+    set ok = 0
+  else
+    echo "threshold_mv_$code = $&th_mv"
+  end
 end
 
 if $ok eq 1
@@ -85,14 +87,6 @@ if $ok eq 1
     let k = k + 1
   end
   let dnl_max = maximum(dnl)
-  echo "threshold_mv_0 = $th0"
-  echo "threshold_mv_15 = $th15"
-  echo "threshold_mv_16 = $th16"
-  echo "threshold_mv_31 = $th31"
-  echo "threshold_mv_32 = $th32"
-  echo "threshold_mv_47 = $th47"
-  echo "threshold_mv_48 = $th48"
-  echo "threshold_mv_63 = $th63"
   echo "range_mv = $&range"
   echo "step_mv = $&step"
   echo "max_step_mv = $&max_step"

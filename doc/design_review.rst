@@ -12,7 +12,9 @@ the slicer built. Where an entry says the drawn core is extracted, the preamp,
 StrongARM and SR latch come from their layouts and the other blocks from their
 schematics with estimated wire loads. The other transistor figures are from the
 schematic with estimated wire loads, before the core was drawn. Figures named as the
-model's come from the real-number model.
+model's come from the real-number model. Entries R1 to R13 name the sign-off run made
+before the preamp's load went to k = 2/3 (R14), and entries R14 to R20 the sign-off run
+of the design with the modes.
 
 .. list-table::
    :header-rows: 1
@@ -224,3 +226,113 @@ model's come from the real-number model.
        bench at three corners and two samples, the logic bench, the flow and four
        faults), make check in .ci/run took 748 s on a clean clone on 8 cores with
        nothing else running, against 556 s before the model, logic bench and flow.
+
+Review of the plan for the modes
+--------------------------------
+
+With every row of the specification met on the drawn core, the plan for the modes
+(power-down and threshold adjust), the other four blocks and the macro was reviewed
+against the landed netlists, RTL and benches, with unseen mismatch draws run on the
+landed design. The figures of the failing cases are those draws and the review's own
+calculations. The last column names the runs of this design, on 2026-12-25, with the
+preamp, StrongARM and SR latch extracted and the other blocks on their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The preamp's bandwidth had no margin at ss 1.62 V 85 C: 407 MHz on the drawn
+       core and 398 MHz on one of 20 mismatch draws, and the 10 fF a side of a drawn
+       trim DAC would take it to about 373 MHz. The locked corners did not run there.
+     - serious
+     - ss_hot (ss, 1.62 V, 85 C, high R and C) is a locked corner for every row
+       without a corner list. The cross-coupled ratio went from 5/7 to 2/3 (loads of
+       4 and 6 fingers of 1.75 um), with the diode width and the output common mode
+       unchanged, and the load row was redrawn with the same interleaving.
+     - preamp_bandwidth at ss_hot in the sign-off run: @BW@. preamp_ac at ss_hot on
+       20 mismatch draws (signoff sim): 454.4 to 476.4 MHz, gain 15.76 to 16.20 dB,
+       against 392.4 to 418.5 MHz for the old load on the same draws. make crossings:
+       every limit met, lowest gain 15.65 dB at ff 1.62 V 85 C (see Crossings of the
+       specification's ranges). With the output wire estimate raised from 5 to 15 fF
+       in a copy, ss_hot gave 422 MHz nominal and 411.2 MHz on the worst draw.
+   * - R15
+     - The model's yield rebuilt each bit as 2^k times the mean unit weight, so with
+       bit 5 drawn with 24 units it measured a bit-5 weight of 22.4 mV and still
+       printed yield_pct = 100.
+     - serious
+     - Each draw takes each bit's measured weight as its mean, with the unit spread
+       over that bit's units.
+     - The model bench at tt, two samples (signoff sim), with the fault's patch in a
+       copy: bit-5 weight 22.41 and 22.52 mV, yield 98.4% on both samples, residuals
+       up to 2.53 mV. Only the low side of the reach is short, by about 2.5 mV, so
+       about 2% of the draws fall outside it, not the 5% expected. Without the fault
+       the yield stayed at 100 (@YIELD@ in the sign-off run).
+   * - R16
+     - A search started at wake-up decides with no trim current. vbn_trim drives
+       about 30 pF from about 22 uA, so a search started when pd falls decides its
+       top bits on the raw offset alone and leaves 13 to 30 mV.
+     - serious
+     - After pd falls the logic waits 200 calibration clocks before it raises cal, a
+       wait that only pd starts. The wake bench measured up to 1.23 us at ss_hot to
+       bring the trim within a quarter step at code 0, so 150 clocks left only 18%
+       and 8% with the bench current 20% low. vbn_trim has a switch of its own, so
+       every power-down empties it, and the trim DAC has no dummies on it.
+     - pd_residual in the sign-off run, a 1 us pd pulse in mid-search and an rst_n
+       released while pd is high, at ss_cold and ff_hot: @PDRES@. The logic bench's
+       copy of the logic with no wait ends more than one code off on the model,
+       whose trim fades in power-down. The datasheet gives the power-up sequence.
+   * - R17
+     - The macro's LVS would fail on the seven ideal capacitors of the estimated
+       wires in spice/slicer.spice.
+     - serious
+     - They move into an include that only the leaf-level runs read, when the macro
+       is drawn.
+     - Not built yet. The capacitors are still in spice/slicer.spice, since no macro
+       is drawn.
+   * - R18
+     - A threshold step and DNL row built from whole-slicer ramps would cost about
+       630 s a corner and take CI near its limit.
+     - moderate
+     - Step and DNL from the DC trim bench at codes 24 to 40, across the 31/32
+       carry. Add and clamp in the logic bench. One short whole-slicer run for the
+       settling after a change of thr.
+     - threshold_dnl (trim bench, four mismatch samples at every corner): @DNL@.
+       threshold_step (thrstep, thr from 0 to -13 steps 100 ps ahead of a sampling
+       edge): @THR@. The add and clamp: logic_modes, @MODES@. .ci/run printed
+       @WALL@.
+   * - R19
+     - In the NAND-NAND clock select, a pd in the first stage alone drives the
+       StrongARM clock low, so it evaluates, and a pd in the output stage alone
+       leaves the first stage switching. The logic's clock gate kept 21 flip-flops
+       clocking when pd came while done was low.
+     - moderate
+     - pd acts in the data NAND and the output NAND, with the static inputs of the
+       output stack widened, and the clock gate is off while pd is high. The cal
+       NAND has no pd, because the logic drops cal with pd.
+     - pd_current and pd_current_search in the sign-off run, both clocks running:
+       @PDCUR@. The decision bench gave a deciding edge of 171.8 ps at ss_cold
+       against 195.3 ps before, and slice printed clksel_ns of @CLKSEL@ at ss_cold.
+   * - R20
+     - The threshold drifts after calibration, by about 0.2 mV per mV of raw
+       offset between -20 and 85 C, so a draw calibrated cold and run hot can leave
+       1.5 mV.
+     - moderate
+     - make drift, with thr at 0 and plus and minus 16, and the drift per mV of
+       applied trim and a recalibration interval in the datasheet.
+     - make drift at tt on six mismatch samples: 0.254 mV per mV of applied trim
+       calibrated at -20 C and run at 85 C, -0.203 the other way, so a recalibration
+       is due after about 60 C with thr at 0 and 18 C with thr at 16 steps (see
+       Drift of the threshold after calibration).
+
+Lesser findings, with their fixes: the model bench counted 51 calibration clocks where
+the transistors count 50, because it read done in the same time step as the clock
+edge, and both now count the rising edges after the release up to and including the one
+that raises done (model_cal_clocks @CLOCKS@ in the sign-off run). The three layout
+scripts still define their own drawing primitives, and one shared file comes with the
+drawing of the other four blocks.

@@ -19,8 +19,9 @@ from meas.threshold import crossings  # noqa: E402
 from meas.waveform import WaveformError, read_raw, vector  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
-CORNER_VDD = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
-TRIM_CODES = (0, 15, 16, 31, 32, 47, 48, 63)
+AC_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+CORNER_VDD = {"tt": 1.8, "ss_cold": 1.62, "ss_hot": 1.62, "ff_hot": 1.98}
+TRIM_CODES = (0, 15, 16, *range(24, 41), 47, 48, 63)
 OVERDRIVE_MV = (20, 10, 5, 2, 1)
 
 # limits of the specification
@@ -79,10 +80,10 @@ def waves(path, names):
     return result
 
 
-def each_corner(load, out):
+def each_corner(load, out, corners=CORNERS):
     """One load for each corner, with the errors of all of them."""
     results, errors = {}, []
-    for corner in CORNERS:
+    for corner in corners:
         try:
             results[corner] = load(out, corner)
         except PlotError as error:
@@ -299,8 +300,8 @@ def plot_offsets(offsets, axes):
 
 
 PLOTS = (
-    ("preamp_response", lambda out: each_corner(load_preamp, out), plot_preamp, 1),
-    ("trim_threshold", lambda out: each_corner(load_trim, out), plot_trim, 1),
+    ("preamp_response", lambda out: each_corner(load_preamp, out, AC_CORNERS), plot_preamp, 1),
+    ("trim_threshold", lambda out: each_corner(load_trim, out, AC_CORNERS), plot_trim, 1),
     ("calibration_code", load_calibration, plot_calibration, 1),
     ("delay_overdrive", lambda out: each_corner(load_delay, out), plot_delay, 1),
     ("residual_offsets", load_offsets, plot_offsets, 2),

@@ -7,16 +7,17 @@ start-up the inputs are shorted to the common mode, the slicer runs on the 100 M
 calibration clock, and a successive-approximation search sets a 6-bit current trim at
 the preamplifier outputs until the decisions split evenly. The code is then frozen,
 the slicer returns to the data clock, and the input offset left over is at most
-1.5 mV.
+1.5 mV. Two modes serve the receiver around it: a power-down that keeps the
+calibration, and a threshold adjust that moves the decision level in trim steps.
 
 ```
  inp ──┬─[series TG]──┐                 ┌────────── trim DAC (6 bit + half cells) ◄── code, cal
  inn ──┼─[series TG]──┤                 │
  vcm ──┴─[shunt TG]───┴──► preamp ──────┴──► StrongARM ──► SR latch ──► q, qb
                        (regenerative load)       ▲
- ibias ──► bias (vbn, vcas)            clk_data ──┤
-                                       clk_cal ───┴─ clock select ◄── cal
- clk_cal, rst_n, q ──► calibration logic (SystemVerilog) ──► code[5:0], cal, done
+ ibias, pd ──► bias (vbn, vcas)        clk_data ──┤
+                                       clk_cal ───┴─ clock select ◄── cal, pd
+ clk_cal, rst_n, pd, thr, q ──► calibration logic (SystemVerilog) ──► trim[5:0], code[5:0], cal, done
 ```
 
 ## Ports
@@ -30,9 +31,14 @@ the slicer returns to the data clock, and the input offset left over is at most
 | clk_data | input | Data clock, 400 MHz. The slicer samples on its falling edge |
 | clk_cal | input | Calibration clock, 100 MHz. The slicer samples on its falling edge and the logic takes q on its rising edge |
 | rst_n | input | Calibration reset, low active and asynchronous. Its release starts the calibration |
+| pd | input | Power-down, high active and asynchronous. The bias currents stop, the StrongARM is held in reset, q holds, and the logic keeps code and done |
+| thr[5:0] | input | Decision threshold adjust, two's complement, in trim steps. It is applied while done is high and ignored during the search |
 | q, qb | output | Latched decision, held from one sampling edge to the next. q is high when inp is above inn |
 | done | output | High once the trim code is frozen |
-| code[5:0] | output | Trim code, for test |
+| code[5:0] | output | The calibrated code, for test |
+
+Inside the slicer the logic drives the trim DAC with trim[5:0], which is the code
+during the search and clamp(code + thr, 0, 63) once done is high.
 
 ## Operating conditions
 
@@ -73,38 +79,136 @@ within about half a step of zero rather than anywhere inside a step. A new reset
 during the search or after done, with clk_cal running or stopped, starts the
 calibration again from code 32.
 
+## Threshold adjust
+
+Once done is high, the trim DAC takes clamp(code + thr, 0, 63), so thr moves the
+decision threshold by whole trim steps (0.85 mV at ss_cold to 1.07 mV at ss_hot, see
+Electrical characteristics). A positive thr raises the threshold, so more of the input counts as
+a zero. The sum clamps at the ends of the code range and never wraps, since a wrap
+would throw the threshold about 60 mV the other way. With raw offsets under 9 mV every
+calibrated code leaves at least 23 steps either way. During the search thr is ignored,
+and a change of thr never starts a new calibration.
+
+The add is combinational inside the logic, whose clock is stopped after done. In the
+whole-slicer run the logic takes 30 ps, and decisions 5 mV beyond the moved threshold
+are right from the second data clock after thr changes, with the change 100 ps ahead
+of a sampling edge. The routed logic's own path from thr to trim adds up to 4.65 ns at
+the flow's slow Liberty corner (ss, 100 C, 1.60 V), so a system that changes thr at
+that corner should count the new threshold from the third data clock.
+
+The threshold adjust moves with temperature like the calibration itself (see Drift
+after calibration below).
+
+## Power-down and wake-up
+
+While pd is high the bias cell pulls vbn, vbn_trim and vcas to vss, turns off its PMOS
+copy mirror, and holds the ibias pin at vss, so the bench current can be switched off
+with pd. The clock select holds the StrongARM clock high, its reset, in both of its
+stages, so nothing switches with both clocks running, and the SR latch holds q. The
+logic's clock gate is off. A pd that comes once done is high keeps code and done, so the
+slicer wakes with its calibration. A pd that comes during the search holds the logic as
+a reset does.
+
+When pd falls, vbn returns within about 70 ns, but vbn_trim drives about 30 pF of trim
+gates from about 20 uA and needs up to 1.23 us to bring the trim within a quarter step
+(the wake bench below). A search started at once would decide its top bits with no
+trim current. So after pd falls the logic waits 200 calibration clocks (2.0 us) before
+it raises cal, whenever pd came before done or rst_n was released while pd was high.
+Only pd starts the wait, so a plain reset still calibrates in 50 clocks.
+
+| Case | What happens after pd falls |
+|---|---|
+| pd while done is high | code and done kept, the threshold returns with the trim bias |
+| pd during the search | wait of 200 clocks, then a calibration of 50 clocks |
+| rst_n released while pd is high | wait of 200 clocks, then a calibration of 50 clocks |
+| rst_n held low across the fall of pd | no wait, the calibration starts at the release of rst_n |
+
+The wake bench (benches/wake.sp) runs the front end at code 0, the largest trim
+imbalance, with pd high at the operating point and the bench current off, and reads
+how the threshold settles after pd falls (`signoff sim signoff/slicer.toml wake
+--corner tt,ss_cold,ss_hot,ff_hot --samples 0`, 2026-12-25, preamp, StrongARM and latch
+extracted, no mismatch):
+
+| Corner | Front-end current in power-down, uA | vbn settled, ns | Threshold within 2 mV, ns | Within a quarter step, ns |
+|---|---|---|---|---|
+| tt | 0.0005 | 64 | 827 | 1109 |
+| ss_cold | 0.0001 | 67 | 801 | 1077 |
+| ss_hot | 0.0015 | 71 | 919 | 1231 |
+| ff_hot | 0.051 | 60 | 864 | 1159 |
+
+## Power-up sequence
+
+The bias settles as it does after pd, so after power-up the calibration must not start
+before the trim bias has returned. Either of two sequences serves:
+
+1. Apply the supply and ibias with pd high and rst_n low. Release rst_n while pd is
+   still high, then drop pd. The logic waits its 200 clocks by itself.
+2. Apply the supply and ibias with pd low and rst_n low, and release rst_n at least
+   1.5 us after ibias is on.
+
+In both, clk_cal must rise at least once while rst_n is low after power-up, because the
+logic's wake counter gets its first value from that edge. A reset pulse held low
+across the fall of pd skips the wait, so after a power-down rst_n should not be pulsed
+until cal has risen or 2 us have passed.
+
+## Drift after calibration
+
+The trim code is frozen at the temperature where the calibration ran. As the input
+pair's gm falls with temperature, the input-referred weight of the trim current grows,
+so the threshold then drifts in proportion to the trim that the code applies, thr
+included. Over -20 to 85 C it moved by 0.254 mV per mV of applied trim when calibrated
+cold and run hot (-0.203 mV per mV the other way), at most 2.5 uV per mV and degree
+(tt, six mismatch samples, `make drift` on 2026-12-25). With 1.0 mV left of the
+specification's 1.5 mV after the worst residual of 0.50 mV, a recalibration is due
+after about 60 C of temperature change with the 5 mV of applied trim of the worst
+sample and thr at 0, and after about 18 C with thr at 16 steps (20 mV). A reset pulse
+recalibrates in 50 clk_cal clocks (500 ns), during which no data is sliced. The method
+and the tables are in [Drift of the threshold after calibration](drift.md).
+
 ## Electrical characteristics
 
 Every figure below is from one run of `signoff run signoff/slicer.toml`, made by
-`.ci/run` on a clean clone on 2026-12-25, which ended SIGNOFF PASS. The preamp,
+`.ci/run` on a clean clone on 2026-12-26, which ended SIGNOFF PASS. The preamp,
 StrongARM and SR latch were simulated from their extracted layouts (capacitance only)
 and the bias, input switches, trim DAC and clock select from their schematics, with
 estimated wire loads between the blocks. Where a row has mismatch samples, the figure
 is the worst of them. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C,
-high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+high R and C), ss_hot (ss, 1.62 V, 85 C, high R and C) and ff_hot (ff, 1.98 V, 85 C,
+low R and C). A blank cell is a corner where the row does not run.
 
-| Parameter | Conditions | tt | ss_cold | ff_hot | Limit | From |
-|---|---|---|---|---|---|---|
-| Residual input offset, mV | after calibration, 6 samples | 0.500 | 0.350 | 0.450 | at most 1.5 | extracted core |
-| Raw input offset, mV | code 32, before calibration, 6 samples | 7.50 | 8.00 | 7.50 | reported against the trim reach | extracted core |
-| Calibration time, clocks | reset release to done, 6 samples | 50 | 50 | 50 | at most 64 | extracted core |
-| Wrong decisions | PRBS7 at 400 Mb/s, 5 mV beyond the calibrated threshold | 0 | 0 | 0 | 0 | extracted core |
-| Wrong decisions | the same with a 500 MHz data clock | 0 | 0 | 0 | 0 (stretch) | extracted core |
-| Clock to q, ns | 50% to 50%, 5 mV beyond the threshold, 400 MHz, worse edge | 0.602 | 0.834 | 0.492 | at most 1.0 | extracted core |
-| Threshold shift under supply ripple, mV | 50 mVpp 100 MHz square through 2 ohm, worst phase, 2 samples | 0.363 | 0.406 | 0.536 | at most 2.0 | extracted core |
-| Supply power, mW | 400 MHz, calibration finished | 1.038 | | | at most 1.2 | extracted core |
-| Preamp gain, dB | low frequency, real source and loads | 17.43 | 17.33 | 16.61 | at least 14 | extracted core |
-| Preamp bandwidth, MHz | -3 dB | 476 | 468 | 508 | at least 400 | extracted core |
-| Loop gain of the regenerative load | 10 samples | 0.582 | 0.593 | 0.534 | at most 0.9 | extracted core |
-| Preamp hysteresis, mV | up and down DC sweeps, 10 samples | 0 | 0 | 0 | at most 0.5 | extracted core |
-| Trim reach, mV | input-referred, the smaller side | 29.6 | 26.6 | 32.8 | at least 25 | extracted core |
-| Input-referred noise, uV rms | estimate from .noise, StrongARM in reset | 190 | 172 | 219 | none | extracted core |
-| Model against transistors, codes | calibrated code, 2 samples | 0 | 0 | 0 | at most 1 | model and extracted core |
-| Model yield, % | 500 draws a sample, within 1.5 mV, 2 samples | 100 | 100 | 100 | at least 99 (stretch) | model |
+| Parameter | Conditions | tt | ss_cold | ss_hot | ff_hot | Limit | From |
+|---|---|---|---|---|---|---|---|
+| Residual input offset, mV | after calibration, 6 samples | 0.500 | 0.250 | | 0.600 | at most 1.5 | extracted core |
+| Raw input offset, mV | code 32, before calibration, 6 samples | 4.50 | 5.00 | | 5.00 | reported against the trim reach | extracted core |
+| Calibration time, clocks | reset release to done, 6 samples | 50 | 50 | | 50 | at most 64 | extracted core |
+| Wrong decisions | PRBS7 at 400 Mb/s, 5 mV beyond the calibrated threshold | 0 | 0 | 0 | 0 | 0 | extracted core |
+| Wrong decisions | the same with a 500 MHz data clock | 0 | 0 | 0 | 0 | 0 (stretch) | extracted core |
+| Clock to q, ns | 50% to 50%, 5 mV beyond the threshold, 400 MHz, worse edge | 0.587 | 0.813 | 0.792 | 0.479 | at most 1.0 | extracted core |
+| Threshold shift under supply ripple, mV | 50 mVpp 100 MHz square through 2 ohm, worst phase, 2 samples | 0.789 | 1.057 | | 0.735 | at most 2.0 | extracted core |
+| Supply power, mW | 400 MHz, calibration finished | 1.038 | | | | at most 1.2 | extracted core |
+| Preamp gain, dB | low frequency, real source and loads | 16.51 | 16.36 | 16.00 | 15.88 | at least 14 | extracted core |
+| Preamp bandwidth, MHz | -3 dB | 544 | 537 | 466 | 570 | at least 400 | extracted core |
+| Loop gain of the regenerative load | 10 samples | 0.548 | 0.560 | | 0.502 | at most 0.9 | extracted core |
+| Preamp hysteresis, mV | up and down DC sweeps, 10 samples | 0 | 0 | | 0 | at most 0.5 | extracted core |
+| Trim reach, mV | input-referred, the smaller side | 29.6 | 26.6 | 33.6 | 32.8 | at least 25 | extracted core |
+| Input-referred noise, uV rms | estimate from .noise, StrongARM in reset | 203 | 183 | 229 | 232 | none | extracted core |
+| Model against transistors, codes | calibrated code, 2 samples | 0 | 0 | | 0 | at most 1 | model and extracted core |
+| Model yield, % | 500 draws a sample, within 1.5 mV, 2 samples | 100 | 100 | | 100 | at least 99 (stretch) | model |
+| Power-down supply current, uA | both clocks running, entered with done high and in reset, last 100 ns of 400 ns | 0.72 | 0.67 | 0.82 | 1.20 | at most 5 | extracted core |
+| Power-down supply current, uA | entered during the search, last 500 ns of 1 us | | 0.25 | | 0.65 | at most 5 | extracted core |
+| Wake-up, us | pd falling to every decision right 2 mV beyond the threshold, thr at +16 | 0.699 | 0.684 | 0.779 | 0.724 | at most 1.0 | extracted core |
+| Threshold after wake-up, mV | against before the power-down, thr at +16 | 0.061 | 0.035 | 0.052 | 0.060 | at most 0.2 | extracted core |
+| Residual offset after power-down, mV | 1 us pd pulse in mid-search, and rst_n released while pd is high | | 0.292 | | 0.334 | at most 1.5 | extracted core |
+| Threshold DNL, steps | codes 24 to 40 across the 31/32 carry, DC, 4 samples | @DNL_TT@ | @DNL_SC@ | @DNL_SH@ | @DNL_FH@ | at most 0.5 | extracted core |
+| Wrong decisions after a thr step | 0 to -13 steps, 100 ps ahead of a sampling edge, 5 mV beyond, from the second data clock | 0 | 0 | | 0 | 0 | extracted core |
 
 The offsets are read with a threshold search of 0.05 mV resolution. Clock to q at
-ss_cold splits into 0.195 ns of clock select, 0.454 ns of StrongARM and 0.190 ns of
-latch, as the slice bench printed it in the same run.
+ss_cold splits into 0.172 ns of clock select, 0.454 ns of StrongARM and 0.189 ns of
+latch, as the slice bench printed it in the same run. The rows from the power-down
+current on are the project's own, beyond the specification. In the same run the thr step
+bench's moved threshold gave a step of 0.930, 0.830 and 1.038 mV at tt, ss_cold and
+ff_hot, and the trim bench's mean step over codes 24 to 40 (no mismatch) was 0.952,
+0.855, 1.075 and 1.052 mV at tt, ss_cold, ss_hot and ff_hot.
 
 ## Real-number model
 
@@ -127,31 +231,41 @@ mismatch as the whole slicer: the bias diode voltages at the operating point agr
 microvolts, and the coarse raw thresholds to within one step of their ramp.
 
 Parameters that the model bench took in the same run, each mismatch sample of the
-whole slicer with its own block runs:
+whole slicer with its own block runs (the model bench runs at tt, ss_cold and ff_hot):
 
 | Parameter | tt 1 | tt 2 | ss_cold 1 | ss_cold 2 | ff_hot 1 | ff_hot 2 |
 |---|---|---|---|---|---|---|
-| Offset at code 32, mV | 1.703 | -4.553 | 2.128 | -5.734 | 0.878 | -3.872 |
-| Preamp gain | 7.51 | 7.26 | 7.46 | 7.12 | 6.77 | 6.65 |
-| Weight of bit 0, mV | 0.932 | 0.934 | 0.836 | 0.837 | 1.034 | 1.035 |
-| Weight of bit 5, mV | 29.90 | 29.97 | 26.82 | 26.88 | 33.11 | 33.18 |
-| Half shift with cal high, mV | -0.445 | -0.448 | -0.404 | -0.406 | -0.486 | -0.489 |
-| Clock to q at 5 mV, ns | 0.601 | 0.614 | 0.824 | 0.853 | 0.503 | 0.502 |
-| Input-referred noise, uV rms | 189 | 192 | 171 | 175 | 219 | 221 |
-| Unit current spread, % | 0.37 | 0.40 | 0.42 | 0.45 | 0.33 | 0.35 |
-| Code of the transistors | 30 | 37 | 29 | 39 | 31 | 36 |
-| Code of the model | 30 | 37 | 29 | 39 | 31 | 36 |
-| Worst residual of 500 draws, mV | 0.626 | 0.721 | 0.646 | 0.568 | 0.662 | 0.766 |
+| Offset at code 32, mV | -4.972 | -0.409 | -4.697 | -0.072 | -4.647 | -1.122 |
+| Preamp gain | 6.49 | 6.84 | 6.31 | 6.79 | 6.10 | 6.27 |
+| Weight of bit 0, mV | 0.934 | 0.938 | 0.838 | 0.841 | 1.035 | 1.038 |
+| Weight of bit 5, mV | 29.87 | 30.04 | 26.78 | 26.95 | 33.09 | 33.26 |
+| Half shift with cal high, mV | -0.447 | -0.450 | -0.405 | -0.408 | -0.488 | -0.491 |
+| Clock to q at 5 mV, ns | 0.599 | 0.607 | 0.815 | 0.823 | 0.488 | 0.493 |
+| Input-referred noise, uV rms | 206 | 201 | 188 | 181 | 234 | 231 |
+| Unit current spread, % | 0.37 | 0.39 | 0.42 | 0.45 | 0.33 | 0.35 |
+| Code of the transistors | 37 | 32 | 38 | 32 | 36 | 33 |
+| Code of the model | 37 | 32 | 38 | 32 | 36 | 33 |
+| Calibration clocks of the model | 50 | 50 | 50 | 50 | 50 | 50 |
+| Worst residual of 500 draws, mV | 0.644 | 0.635 | 0.572 | 0.701 | 0.712 | 0.748 |
 
 Bits 1 to 5 weigh 2, 4, 8, 16 and 32 times bit 0 to within 0.8% in every sample. The model
 calibrates without noise when its code is compared, since the transistor run is a
 noiseless transient too. For the yield, each of the 500 draws takes an offset spread
-evenly at random over plus and minus 25 mV, gives each bit the mean unit weight times
-its number of units with the unit spread of the block run divided by the square root
-of that number, and adds the noise to every decision. Every draw of every sample
-calibrated within 1.5 mV, the worst at 0.766 mV. The bias diode voltages of the block
-deck and the whole slicer agreed to 0.02 uV or better. The coarse raw thresholds agreed
-to 0.0004 mV at tt and ff_hot and differed by one ramp step (0.5 mV) at ss_cold.
+evenly at random over plus and minus 25 mV, gives each bit its weight measured in the
+block run as the mean, spread by the unit spread of the block run divided by the
+square root of the bit's number of units, and adds the noise to every decision. A
+fault in the DAC's weights therefore reaches the yield: with bit 5 drawn with 24 units
+(the planted trim fault, applied in a copy), the model bench at tt measured a bit-5
+weight of 22.41 and 22.52 mV and a yield of 98.4% on both samples, with residuals up to
+2.53 mV, against 100% without the fault (`signoff sim signoff/slicer.toml model
+--corner tt --samples 2`, 2026-12-25). Only the low side of the reach is short there,
+by about 2.5 mV, so about 2% of draws fall outside it. The model counts calibration
+clocks as the transistor bench does, the rising edges of clk_cal after the release up
+to and including the one that raises done, so both give 50. Every draw of every sample
+calibrated within 1.5 mV, the worst at 0.748 mV. The bias diode voltages of the block
+deck and the whole slicer agreed to 0.003 uV or better, and to 2.3 uV at ss_cold sample
+1. The coarse raw thresholds agreed to 0.0004 mV or better, except at tt sample 1 and
+ss_cold sample 1, where they differed by one ramp step (0.5 mV).
 
 ## Calibration logic
 
@@ -161,41 +275,58 @@ sky130_fd_sc_hd__dlclkp_1 in the flow and a latch with an AND gate in simulation
 | Check | Figure | Limit |
 |---|---|---|
 | Failed checks of the logic bench | 0 | 0 |
+| Failed checks of its threshold adjust and power-down cases | 0 | 0 |
 | Unknown outputs in the reset test | 0 | 0 |
-| Worst setup slack, ss 100 C 1.60 V, 5% derate, ns | 1.684 | at least 0 |
-| Worst hold slack, ff -40 C 1.95 V, 5% derate, ns | 0.200 | at least 0 |
+| Worst setup slack, ss 100 C 1.60 V, 5% derate, ns | 0.247 | at least 0 |
+| Worst hold slack, ff -40 C 1.95 V, 5% derate, ns | 0.195 | at least 0 |
 | Routing and DRC violations | 0 | 0 |
 
-The logic bench (model/slicer_cal_tb.sv) ran 574 calibrations around the model, 49 of
-them on scripted decisions. It covers offsets over the whole trim range on both sides
-and at the carries with noise, resets in mid-search and after done with clk_cal running
-or stopped, and the decision delay from 0.2 to 4.9 ns. It checks the final code against
-the ideal, done within 64 clocks, the order of cal, clock select and done, and every
-step's keep or clear against a reference search fed the same decisions, with directed
-steps of exactly three and exactly four ones in seven. Delays from 5 to 10 ns reach
-the logic a clock late, which it does not claim to serve. The bench runs them too and
-prints their 16 failed checks (all in the directed steps) as information. The reset
-test (model/slicer_cal_reset_tb.sv) watches code, cal and done from every assertion of
-reset, after power-up with clk_cal running, held low and held high.
+The worst setup path is the combinational one from thr to trim, against its 5 ns bound.
 
-The stock OpenROAD flow (flow/run.sh) places and routes the logic on
-sky130_fd_sc_hd in an 80 by 80 um die: 21 flip-flops, the kit's clock gate and 131
-cells in all with taps, 1157 um2 of cells. The constraints take q 1.0 ns (maximum) and
-0.3 ns (minimum) after the falling edge of clk_cal into the rising-edge registers, and
-time the release of rst_n against a 2 ns input delay. The slack is read on the routed
-design with the flow's parasitics, one Liberty corner at a time.
+The logic bench (model/slicer_cal_tb.sv) runs 689 calibrations around the model, 49 of
+them on scripted decisions and 115 in the threshold adjust and power-down cases. It
+covers offsets over the whole trim range on both sides and at the carries with noise,
+resets in mid-search and after done with clk_cal running or stopped, and the decision
+delay from 0.2 to 4.9 ns. It checks the final code against the ideal, done within 64
+clocks, the order of cal, clock select and done, and every step's keep or clear against
+a reference search fed the same decisions, with directed steps of exactly three and
+exactly four ones in seven. Delays from 5 to 10 ns reach the logic a clock late, which
+it does not claim to serve. The bench runs them too and prints their 16 failed checks
+(all in the directed steps) as information.
 
-In the same run, the planted faults were caught: bit 5 of the trim DAC drawn with 24
-units took trim_range to 20.6 mV at ss_cold, and a majority of three in seven gave the
-logic bench 52 failed checks, all in the step-by-step comparison and the directed
-steps.
+The mode cases check trim against a reference clamp for every calibrated code from 0
+to 63 and every thr from -32 to 31, thr stepping every 2.5 ns through a search without
+moving it, pd in mid-search (1 us, 10 ns and 0.5 ns, with clk_cal running or stopped),
+pd after done, rst_n released while pd is high, and a reset held low across the fall
+of pd. The model's trim fades while pd is high and returns with a 300 ns time constant
+after it falls, and a second copy of the logic with no wait must end more than one code
+off, which shows that the wait is needed. These cases print mode_failures, which the
+row logic_modes judges, and count in failures too.
+
+The reset test (model/slicer_cal_reset_tb.sv) watches code, trim, cal and done from
+every assertion of reset and of pd, after power-up with clk_cal running, held low, held
+high and with pd high, and with thr stepped through a search.
+
+The stock OpenROAD flow (flow/run.sh) places and routes the logic on sky130_fd_sc_hd in
+an 80 by 80 um die, with the kit's clock gate. The constraints take q 1.0 ns (maximum)
+and 0.3 ns (minimum) after the falling edge of clk_cal into the rising-edge registers,
+time the release of rst_n and the fall of pd against a 2 ns input delay, give trim a
+whole period from the clock, since the first decision after each code change is
+dropped, and bound the combinational path from thr to trim by 5 ns. The slack is read
+on the routed design with the flow's parasitics, one Liberty corner at a time.
+
+In the same run the planted faults were caught: bit 5 of the trim DAC drawn with 24
+units took trim_range to 20.6 mV at ss_cold, a majority of three in seven gave the logic
+bench 52 failed checks, all in the step-by-step comparison and the directed steps, and
+the threshold adjust added without its clamp gave 66 failed mode checks, all in the
+comparison of trim with the clamped sum.
 
 ## Plots
 
 The plots are drawn by doc/plots/datasheet_plots.py from the out folder of the run
 above (`make datasheet-plots RUN=...`).
 
-The preamp's response at the three corners, from the preamp_ac bench:
+The preamp's response at the four corners, from the preamp_ac bench:
 
 ![preamp response](plots/preamp_response.png)
 
@@ -238,3 +369,19 @@ The gated clock inside the logic is unknown in Icarus after a power-up with clk_
 held high, until clk_cal first falls, because the clock gate's latch has no reset.
 The flip-flops are held in reset meanwhile, and the outputs are known from the
 assertion of reset on. The reset test prints those samples apart from unknown_outputs.
+
+The logic's wake counter gets no value from an asynchronous reset, because a second
+asynchronous control on the register that pd loads does not synthesise with the
+project's tools. It is cleared by the first rising edge of clk_cal while rst_n is low,
+which the power-up sequence above asks for. Without that edge it would start at an
+unknown count, and the first calibration could wait up to 255 clocks.
+
+done holds the logic's search in reset together with pd, so a pd that rises within the
+clock-to-output time of the edge that raises done can give a runt reset that clears the
+code while done stays high. The trim then sits at 32 + thr until the next reset. A
+system that can raise pd at any time should recalibrate after a power-down that came
+within the last clocks of a calibration.
+
+The whole-slicer runs take the logic's delay as 30 ps, as its bridges give it, and do
+not carry the routed logic's own gate delays. The path from thr to trim is the one that
+matters for the threshold adjust, and the flow bounds it by 5 ns.

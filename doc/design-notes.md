@@ -323,3 +323,81 @@ unit came to sit beside the outn riser, 1.6 um left of the centre. Its via2 pad 
 15 nm below the 0.3 um metal3 track and left a 5 nm notch against the riser, which
 KLayout (m3.2) and Magic (met3.2) flagged as a metal3 spacing error. Both output
 tracks are now 0.33 um wide, as wide as their via pads.
+
+## Logic testbenches with pd and thr unconnected
+
+Icarus only warns about an unconnected input port, and the old logic testbenches still
+passed with pd and thr floating once the ports were added. The testbenches now drive
+both, and model/logic_bench.sh fails on that warning.
+
+## Model bench counted 51 calibration clocks
+
+The model bench printed model_cal_clocks = 51 where the transistor bench counts 50 for
+the same logic, because the model's testbench read done in the same time step as the
+clock edge, before the logic's update, and so counted the edge that raised done one
+clock late. It now reads done 1 ps after each edge, and both count the rising edges
+after the release up to and including the one that raises done (the model bench by
+signoff sim at tt, two samples: 50 and 50).
+
+## Model yield blind to the DAC's weights
+
+The yield draws rebuilt each bit as its number of units times the mean unit weight, so
+with bit 5 drawn with 24 units the model bench measured a bit-5 weight of 22.4 mV and
+still printed a yield of 100%. Each draw now takes each bit's measured weight as its
+mean, spread by the unit sigma over that bit's units. With the same fault the yield at
+tt went to 98.4% on both samples, and without it stayed at 100% (the model bench by
+signoff sim at tt, two samples, the fault's patch applied in a copy).
+
+## Logic binary not found from a copy of the project
+
+In a copy of the project under a folder with capitals in its path, the model bench's
+whole-slicer run never raised done, because ngspice lowercases the whole deck, quoted
+strings too, so d_cosim named no file and ran the logic with no ports. The bench now
+links the logic's binary into its run folder under a lowercase name.
+
+## Model trim settling from time zero
+
+The model's trim settles after pd falls, and a testbench that drives pd low at time
+zero makes an edge from unknown to 0, which started the settling at the start of every
+case. Only a fall from 1 starts it now.
+
+## Trim unknown at every reset in the reset test
+
+The reset test sampled a change of code before trim had followed in the same time
+step, and counted trim unknown at each assertion of reset. It now samples one update
+region later.
+
+## Path from thr to trim in the flow
+
+The first constraints gave the combinational path from thr to trim one data clock
+(2.5 ns), which the routed logic missed by 1.891 ns with the kit's full adders and by
+0.197 ns with adders from ABC. trim from the clock at 5 ns then missed by 1.310 ns
+through the adder at the edge that raises done. trim now has a whole period from the
+clock, since the first decision after each code change is dropped, and the path from
+thr to trim is bounded by 5 ns (make flow, setup slack 0.247 ns on that path).
+
+## Wake counter without a power-up value
+
+The logic's wake counter is loaded by pd at once and cleared by a low rst_n on a clock
+edge. An asynchronous clear as well would need two asynchronous controls on one
+register, which the Yosys front end refuses ("multiple asynchronous loads
+unsupported"), and a single-control form left cells that the flow's flip-flop mapping
+does not take. The counter therefore has no value until clk_cal rises once with rst_n
+low, which the datasheet's power-up sequence asks for and the reset test applies.
+
+## Power-down current read while the nodes still charged
+
+The powerdown bench first averaged the supply current over the second half of a
+400 ns power-down entered from reset, and read 3.8 uA at ss_hot against the 5 uA
+limit. The current was still falling there (14.8 uA from 30 to 80 ns after pd, 5.6 uA
+at 80 to 130 ns), as the nodes that pd lets go charge up. The bench now reads the last
+100 ns of each 400 ns power-down, where the run at ss_hot gave 0.86 uA for the entry
+with done high.
+
+## Threshold ramp at ff_hot and the latch's memory
+
+At ff_hot the powerdown bench's threshold ramp changed sign seven times over 0.25 mV,
+wider than the threshold finder's default band of three ramp steps, and the run gave no
+figure. The latch's memory of the previous decision moves the threshold by a fraction
+of a millivolt near the crossing, as in the calibrate bench, so the powerdown bench now
+allows the same 0.4 mV band.
