@@ -197,6 +197,13 @@ module slicer_cal_reset_run #(
     if (thr_stepping) thr = 6'($random(thr_seed));
   end
 
+  task automatic pulse_pd(input real delay_ns, input real width_ns);
+    #(delay_ns);
+    pd = 1'b1;
+    #(width_ns);
+    pd = 1'b0;
+  endtask
+
   task automatic reset_while_running();
     #3;
     rst_n = 1'b0;
@@ -306,16 +313,10 @@ module slicer_cal_reset_run #(
     // pd in mid-search: 1 us, 0.5 ns, and with clk_cal stopped low and high
     repeat (20) @(posedge clk);
     begin_scenario("pd for 1 us in mid-search, clk_cal running");
-    #3;
-    pd = 1'b1;
-    #1000;
-    pd = 1'b0;
+    pulse_pd(3, 1000);
     repeat (30) @(posedge clk);
     begin_scenario("pd for 0.5 ns in mid-search");
-    #6;
-    pd = 1'b1;
-    #0.5;
-    pd = 1'b0;
+    pulse_pd(6, 0.5);
     repeat (30) @(posedge clk);
     begin_scenario("pd in mid-search, clk_cal stopped low");
     power_down_while_stopped(1'b0, 30.0);
@@ -335,10 +336,7 @@ module slicer_cal_reset_run #(
     thr = 6'd9;
     repeat (5) @(posedge clk);
     begin_scenario("pd after done, clk_cal running");
-    #3;
-    pd = 1'b1;
-    #1000;
-    pd = 1'b0;
+    pulse_pd(3, 1000);
     repeat (5) @(posedge clk);
     begin_scenario("pd after done, clk_cal stopped high");
     power_down_while_stopped(1'b1, 30.0);
