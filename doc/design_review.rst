@@ -255,8 +255,9 @@ preamp, StrongARM and SR latch extracted and the other blocks on their schematic
        without a corner list. The cross-coupled ratio went from 5/7 to 2/3 (loads of
        4 and 6 fingers of 1.75 um), with the diode width and the output common mode
        unchanged, and the load row was redrawn with the same interleaving.
-     - preamp_bandwidth at ss_hot in the sign-off run: @BW@. preamp_ac at ss_hot on
-       20 mismatch draws (signoff sim): 454.4 to 476.4 MHz, gain 15.76 to 16.20 dB,
+     - preamp_bandwidth at ss_hot in the sign-off run: 465.8 MHz, and 536.7 to
+       570.0 MHz at the other corners, with the gain at 15.88 dB or more.
+       preamp_ac at ss_hot on 20 mismatch draws (signoff sim): 454.4 to 476.4 MHz, gain 15.76 to 16.20 dB,
        against 392.4 to 418.5 MHz for the old load on the same draws. make crossings:
        every limit met, lowest gain 15.65 dB at ff 1.62 V 85 C (see Crossings of the
        specification's ranges). With the output wire estimate raised from 5 to 15 fF
@@ -272,7 +273,7 @@ preamp, StrongARM and SR latch extracted and the other blocks on their schematic
        copy: bit-5 weight 22.41 and 22.52 mV, yield 98.4% on both samples, residuals
        up to 2.53 mV. Only the low side of the reach is short, by about 2.5 mV, so
        about 2% of the draws fall outside it, not the 5% expected. Without the fault
-       the yield stayed at 100 (@YIELD@ in the sign-off run).
+       the yield stayed at 100 (100% at tt, ss_cold and ff_hot, two samples each in the sign-off run).
    * - R16
      - A search started at wake-up decides with no trim current. vbn_trim drives
        about 30 pF from about 22 uA, so a search started when pd falls decides its
@@ -284,7 +285,7 @@ preamp, StrongARM and SR latch extracted and the other blocks on their schematic
        and 8% with the bench current 20% low. vbn_trim has a switch of its own, so
        every power-down empties it, and the trim DAC has no dummies on it.
      - pd_residual in the sign-off run, a 1 us pd pulse in mid-search and an rst_n
-       released while pd is high, at ss_cold and ff_hot: @PDRES@. The logic bench's
+       released while pd is high, at ss_cold and ff_hot: 0.292 and 0.334 mV, with cal rising 2.0 us after pd fell in both cases. The logic bench's
        copy of the logic with no wait ends more than one code off on the model,
        whose trim fades in power-down. The datasheet gives the power-up sequence.
    * - R17
@@ -302,10 +303,13 @@ preamp, StrongARM and SR latch extracted and the other blocks on their schematic
      - Step and DNL from the DC trim bench at codes 24 to 40, across the 31/32
        carry. Add and clamp in the logic bench. One short whole-slicer run for the
        settling after a change of thr.
-     - threshold_dnl (trim bench, four mismatch samples at every corner): @DNL@.
+     - threshold_dnl (trim bench, four mismatch samples at every corner): 0.025, 0.033, 0.076 and 0.026 steps at tt, ss_cold,
+       ss_hot and ff_hot.
        threshold_step (thrstep, thr from 0 to -13 steps 100 ps ahead of a sampling
-       edge): @THR@. The add and clamp: logic_modes, @MODES@. .ci/run printed
-       @WALL@.
+       edge): 0 errors at tt, ss_cold and ff_hot. The add and clamp: logic_modes, 0 failed checks, and the fault entry thr_wraps (the add without its
+       clamp) gave it 66. .ci/run printed a
+       wall time of 1453 s on a clean clone on 8 cores with nothing else running,
+       within the 25 minutes that CI aims at.
    * - R19
      - In the NAND-NAND clock select, a pd in the first stage alone drives the
        StrongARM clock low, so it evaluates, and a pd in the output stage alone
@@ -316,8 +320,9 @@ preamp, StrongARM and SR latch extracted and the other blocks on their schematic
        output stack widened, and the clock gate is off while pd is high. The cal
        NAND has no pd, because the logic drops cal with pd.
      - pd_current and pd_current_search in the sign-off run, both clocks running:
-       @PDCUR@. The decision bench gave a deciding edge of 171.8 ps at ss_cold
-       against 195.3 ps before, and slice printed clksel_ns of @CLKSEL@ at ss_cold.
+       0.67 to 1.20 uA at the four corners entered with done high or in reset,
+       and 0.25 and 0.65 uA entered during the search at ss_cold and ff_hot. The decision bench gave a deciding edge of 171.8 ps at ss_cold
+       against 195.3 ps before, and slice printed clksel_ns of 0.172 ns at ss_cold.
    * - R20
      - The threshold drifts after calibration, by about 0.2 mV per mV of raw
        offset between -20 and 85 C, so a draw calibrated cold and run hot can leave
@@ -333,6 +338,6 @@ preamp, StrongARM and SR latch extracted and the other blocks on their schematic
 Lesser findings, with their fixes: the model bench counted 51 calibration clocks where
 the transistors count 50, because it read done in the same time step as the clock
 edge, and both now count the rising edges after the release up to and including the one
-that raises done (model_cal_clocks @CLOCKS@ in the sign-off run). The three layout
+that raises done (model_cal_clocks 50 in all six runs in the sign-off run). The three layout
 scripts still define their own drawing primitives, and one shared file comes with the
 drawing of the other four blocks.

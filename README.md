@@ -2,7 +2,7 @@
 
 A self-calibrating data slicer for the receiver of a 400 Mb/s optical link, on
 SKY130 at 1.8 V (1.62 to 1.98 V, -20 to 85 C). A preamplifier with a regenerative
-PMOS load gives about 17 dB ahead of a PMOS-input StrongARM and a NAND SR latch.
+PMOS load gives about 16 dB ahead of a PMOS-input StrongARM and a NAND SR latch.
 At start-up the inputs are shorted to the common mode, the slicer runs on the
 100 MHz calibration clock, and a successive-approximation search in SystemVerilog
 sets a 6-bit current trim at the preamplifier outputs until the decisions split
@@ -30,16 +30,16 @@ The preamp, the StrongARM and the SR latch are drawn in Magic, and every transis
 figure below is from their extracted layouts (capacitance only), with the bias, input
 switches, trim DAC and clock select on their schematics and estimated wire loads
 between the blocks. The figures are from the run of `signoff run signoff/slicer.toml`
-in `.ci/run` on a clean clone on 2026-12-26, which ended SIGNOFF PASS with all 31 rows
-met, the 18 of the specification and 13 of the project's own for the modes. Where a
-row has mismatch samples the figure is the worst over them (six samples for the
-offsets and calibration clocks, two for the supply shift and the model, four for the
-DNL, ten for stability and hysteresis). The corners are tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, -20 C, high R and C), ss_hot (ss, 1.62 V, 85 C, high R and C) and ff_hot (ff,
-1.98 V, 85 C, low R and C). Rows of the specification that name no corner run at all
-four, the others at the corners shown. signoff's table labels the transistor rows "met
-on the schematic", because four of the seven blocks in each bench have no layout, and
-the logic's rows "configured".
+in `.ci/run` on a clean clone on 2026-12-26, which ended SIGNOFF PASS with all 26
+gating rows met (18 of the locked limits and 8 of the project's own for the modes) and
+the four stretch rows printed. Where a row has mismatch samples the figure is the
+worst over them (six samples for the offsets and calibration clocks, two for the
+supply shift and the model, four for the DNL, ten for stability and hysteresis). The
+corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C), ss_hot (ss,
+1.62 V, 85 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Rows of the
+specification that name no corner run at all four, the others at the corners shown.
+signoff's table labels the transistor rows "met on the schematic", because four of the
+seven blocks in each bench have no layout, and the logic's rows "configured".
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|
@@ -74,7 +74,7 @@ The rows of the modes are the project's own, beyond the specification:
 | Time from pd falling to right decisions 2 mV from the threshold, us | at most 1 | 0.699 | 0.684 | 0.779 | 0.724 | extracted core |
 | Threshold after wake-up against before, mV | at most 0.2 | 0.061 | 0.035 | 0.052 | 0.060 | extracted core |
 | Residual after a pd pulse in mid-search and after rst_n released in pd, mV | at most 1.5 | | 0.292 | | 0.334 | extracted core |
-| DNL of the threshold over codes 24 to 40, steps | at most 0.5 | @DNL_TT@ | @DNL_SC@ | @DNL_SH@ | @DNL_FH@ | extracted core |
+| DNL of the threshold over codes 24 to 40, steps | at most 0.5 | 0.025 | 0.033 | 0.076 | 0.026 | extracted core |
 | Errors after thr steps from 0 to -13 while slicing | 0 | 0 | 0 | | 0 | extracted core |
 | Failed checks of the logic bench's thr and pd cases | 0 | 0 | | | | RTL and model |
 
@@ -180,9 +180,9 @@ slicer with `make datasheet-plots RUN=build/signoff/slicer` (matplotlib in build
 
 `.ci/run` installs what the project uses and then runs `make check`. On a clean
 clone with an empty HOME, on a machine of 8 cores with nothing else running,
-`make check` took @WALL@ s of wall time on 2026-12-26, as .ci/run printed it after the
-installs. The slicer's spec check took @SPEC@ s of it and its faults check @FAULTS@ s, and
-it ended SIGNOFF PASS with all 31 rows met (the results above). The three drawn cells'
+`make check` took 1453 s of wall time on 2026-12-26, as .ci/run printed it after the
+installs. The slicer's spec check took 1342 s of it and its faults check 80 s, and
+it ended SIGNOFF PASS with all 26 gating rows met (the results above). The three drawn cells'
 configurations ended SIGNOFF PASS too. The ss_hot corner and the mode benches took
 the time from the 748 s of the run before them to this.
 

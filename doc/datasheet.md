@@ -2,7 +2,7 @@
 
 The slicer decides the sign of a small differential signal for the receiver of a
 400 Mb/s optical link, on SKY130 at 1.8 V. A preamplifier with a regenerative PMOS
-load gives about 17 dB ahead of a PMOS-input StrongARM and a NAND SR latch. At
+load gives about 16 dB ahead of a PMOS-input StrongARM and a NAND SR latch. At
 start-up the inputs are shorted to the common mode, the slicer runs on the 100 MHz
 calibration clock, and a successive-approximation search sets a 6-bit current trim at
 the preamplifier outputs until the decisions split evenly. The code is then frozen,
@@ -199,7 +199,7 @@ low R and C). A blank cell is a corner where the row does not run.
 | Wake-up, us | pd falling to every decision right 2 mV beyond the threshold, thr at +16 | 0.699 | 0.684 | 0.779 | 0.724 | at most 1.0 | extracted core |
 | Threshold after wake-up, mV | against before the power-down, thr at +16 | 0.061 | 0.035 | 0.052 | 0.060 | at most 0.2 | extracted core |
 | Residual offset after power-down, mV | 1 us pd pulse in mid-search, and rst_n released while pd is high | | 0.292 | | 0.334 | at most 1.5 | extracted core |
-| Threshold DNL, steps | codes 24 to 40 across the 31/32 carry, DC, 4 samples | @DNL_TT@ | @DNL_SC@ | @DNL_SH@ | @DNL_FH@ | at most 0.5 | extracted core |
+| Threshold DNL, steps | codes 24 to 40 across the 31/32 carry, DC, 4 samples | 0.025 | 0.033 | 0.076 | 0.026 | at most 0.5 | extracted core |
 | Wrong decisions after a thr step | 0 to -13 steps, 100 ps ahead of a sampling edge, 5 mV beyond, from the second data clock | 0 | 0 | | 0 | 0 | extracted core |
 
 The offsets are read with a threshold search of 0.05 mV resolution. Clock to q at
@@ -330,7 +330,7 @@ The preamp's response at the four corners, from the preamp_ac bench:
 
 ![preamp response](plots/preamp_response.png)
 
-The trim's threshold against code at the codes of the trim bench, without mismatch:
+The trim's threshold against code at the codes of the trim bench (the ends, the carries and every code from 24 to 40), without mismatch:
 
 ![trim threshold](plots/trim_threshold.png)
 
