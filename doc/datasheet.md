@@ -126,15 +126,15 @@ Only pd starts the wait, so a plain reset still calibrates in 50 clocks.
 The wake bench (benches/wake.sp) runs the front end at code 0, the largest trim
 imbalance, with pd high at the operating point and the bench current off, and reads
 how the threshold settles after pd falls (`signoff sim signoff/slicer.toml wake
---corner tt,ss_cold,ss_hot,ff_hot --samples 0`, 2026-12-25, preamp, StrongARM and latch
-extracted, no mismatch):
+--corner tt,ss_cold,ss_hot,ff_hot --samples 0`, 2026-12-26, preamp and StrongARM
+extracted, the other blocks on their schematics, no mismatch):
 
 | Corner | Front-end current in power-down, uA | vbn settled, ns | Threshold within 2 mV, ns | Within a quarter step, ns |
 |---|---|---|---|---|
-| tt | 0.0005 | 64 | 827 | 1109 |
+| tt | 0.0005 | 64 | 827 | 1110 |
 | ss_cold | 0.0001 | 67 | 801 | 1077 |
-| ss_hot | 0.0015 | 71 | 919 | 1231 |
-| ff_hot | 0.051 | 60 | 864 | 1159 |
+| ss_hot | 0.0015 | 71 | 919 | 1232 |
+| ff_hot | 0.051 | 60 | 865 | 1160 |
 
 ## Power-up sequence
 
