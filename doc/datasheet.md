@@ -83,11 +83,11 @@ calibration again from code 32.
 
 Once done is high, the trim DAC takes clamp(code + thr, 0, 63), so thr moves the
 decision threshold by whole trim steps (0.85 mV at ss_cold to 1.07 mV at ss_hot, see
-Electrical characteristics). A positive thr raises the threshold, so more of the input counts as
-a zero. The sum clamps at the ends of the code range and never wraps, since a wrap
-would throw the threshold about 60 mV the other way. With raw offsets under 9 mV every
-calibrated code leaves at least 23 steps either way. During the search thr is ignored,
-and a change of thr never starts a new calibration.
+Electrical characteristics). A positive thr raises the threshold, so more of the input
+counts as a zero. The sum clamps at the ends of the code range and never wraps, since
+a wrap would throw the threshold about 60 mV the other way. With raw offsets under 9
+mV every calibrated code leaves at least 23 steps either way. During the search thr is
+ignored, and a change of thr never starts a new calibration.
 
 The add is combinational inside the logic, whose clock is stopped after done. In the
 whole-slicer run the logic takes 30 ps, and decisions 5 mV beyond the moved threshold
@@ -144,12 +144,11 @@ before the trim bias has returned. Either of two sequences serves:
 1. Apply the supply and ibias with pd high and rst_n low. Release rst_n while pd is
    still high, then drop pd. The logic waits its 200 clocks by itself.
 2. Apply the supply and ibias with pd low and rst_n low, and release rst_n at least
-   1.5 us after ibias is on.
+   2 us after ibias is on, the logic's own wait.
 
 In both, clk_cal must rise at least once while rst_n is low after power-up, because the
-logic's wake counter gets its first value from that edge. A reset pulse held low
-across the fall of pd skips the wait, so after a power-down rst_n should not be pulsed
-until cal has risen or 2 us have passed.
+logic's wake counter gets its first value from that edge. A low rst_n clears the
+wait, so after a power-down rst_n should not be pulsed within 2 us of the fall of pd.
 
 ## Drift after calibration
 
