@@ -1,4 +1,5 @@
-* Whole-slicer fixture shared by the calibrate, slice and supply benches
+* Whole-slicer fixture shared by the calibrate, slice, supply, powerdown, pdsearch and
+* thrstep benches
 * The deck defines vsup (the supply source), rst_n_src, pd_src, thr_sel and vdiff_src,
 * and the parameters fclk, vdd, thr_from and thr_to (threshold adjust in trim steps).
 
