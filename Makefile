@@ -45,12 +45,18 @@ PYTHON_EXE ?= python3
 layout-png: $(LAYOUTS)
 	$(PYTHON_EXE) doc/plots/layout_png.py $(DRAWN)
 
-# calibration logic for d_cosim
-cosim: build/cosim/slicer_cal.vvp
+# Calibration logic for d_cosim. The benches that start from a settled operating point
+# run a build with a wake-up wait of one clock (logic_settled.inc), the mode benches the
+# product's.
+cosim: build/cosim/slicer_cal.vvp build/cosim/slicer_cal_settled.vvp
 
 build/cosim/slicer_cal.vvp: rtl/slicer_cal.sv rtl/slicer_cal_clock_gate.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -Wall -s slicer_cal -o $@ $^
+
+build/cosim/slicer_cal_settled.vvp: rtl/slicer_cal.sv rtl/slicer_cal_clock_gate.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -Wall -s slicer_cal -P slicer_cal.WAKE_CLOCKS=1 -o $@ $^
 
 # logic bench and reset test in Icarus, and the stock OpenROAD flow of the logic
 logic:

@@ -1,6 +1,7 @@
 * calibrate: raw offset, calibration and residual offset of the whole slicer
 .include ../spice/slicer.spice
 .include cosim.inc
+.include logic_settled.inc
 .include fixture.inc
 
 .param fclk=400e6 thr_from=0 thr_to=0

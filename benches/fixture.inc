@@ -1,7 +1,13 @@
 * Whole-slicer fixture shared by the calibrate, slice, supply, powerdown, pdsearch and
 * thrstep benches
 * The deck defines vsup (the supply source), rst_n_src, pd_src, thr_sel and vdiff_src,
-* and the parameters fclk, vdd, thr_from and thr_to (threshold adjust in trim steps).
+* and the parameters fclk, vdd, thr_from and thr_to (threshold adjust in trim steps). It
+* includes logic_product.inc or logic_settled.inc, which drive the logic's pd input
+* (pd_logic).
+
+* Defaults, which a deck may set again after this file: the delay of the logic's thr
+* bridges, and the start of the data clock, which is low until then
+.param thr_delay=10p t_data=0
 
 * supply through 2 ohm
 rsup vsup vdd_ip 2
@@ -11,7 +17,7 @@ rsup vsup vdd_ip 2
 bibias vdd_ip ibias i = 20u * max(0, min(1, 1 - v(pd_src)/{vdd}))
 
 * clocks from 50 ohm with 50 ps edges
-vclkd clkd_src 0 pulse(0 {vdd} 0 50p 50p {0.5/fclk-50p} {1/fclk})
+vclkd clkd_src 0 pulse(0 {vdd} {t_data} 50p 50p {0.5/fclk-50p} {1/fclk})
 rclkd clkd_src clk_data 50
 vclkc clkc_src 0 pulse(0 {vdd} 0 50p 50p {5n-50p} 10n)
 rclkc clkc_src clk_cal 50
@@ -47,8 +53,9 @@ rinn inn_src inn 50
 * slicer and its logic
 xdut vdd_ip 0 inp inn vcm ibias pd clk_data clk_cal cal
 + trim0 trim1 trim2 trim3 trim4 trim5 q qb slicer
-xlogic vdd_ip 0 clk_cal rst_n pd q thr0 thr1 thr2 thr3 thr4 thr5
+xlogic vdd_ip 0 clk_cal rst_n pd_logic q thr0 thr1 thr2 thr3 thr4 thr5
 + code0 code1 code2 code3 code4 code5 trim0 trim1 trim2 trim3 trim4 trim5 cal done slicer_logic
++ thr_delay={thr_delay}
 
 * latch load, on its own supply so that its power is not the slicer's
 vff vdd_ff 0 {vdd}

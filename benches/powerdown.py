@@ -27,8 +27,8 @@ after = find_threshold(t, clock, q, inp, inn, vdd=vdd, t_start=p["t_ramp2"], t_s
 
 # Current over the last 100 ns of each 400 ns power-down, with both clocks running.
 # The first 200 ns carry the charging of the nodes that pd lets go.
-if not done_at(p["t_pd1"]) or done_at(p["t_stop"]):
-    raise SystemExit("done is not high in the first power-down, or not low in the second")
+if not done_at(p["t_thr"]) or not done_at(p["t_pd1"]) or done_at(p["t_stop"]):
+    raise SystemExit("done is not high when thr steps and in the first power-down, or not low in the second")
 current_done = supply_current(p["t_pd1"] - 100e-9, p["t_pd1"])
 current_reset = supply_current(p["t_stop"] - 100e-9, p["t_stop"])
 

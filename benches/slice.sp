@@ -1,14 +1,15 @@
 * slice: PRBS7 5 mV either side of the calibrated threshold, delay and power
 .include ../spice/slicer.spice
 .include cosim.inc
+.include logic_settled.inc
 .include fixture.inc
 .include hold.inc
 
 .param fclk=400e6 thr_from=0 thr_to=0
 
-* calibration from 32 ns, a threshold ramp held at the first rising q, then PRBS7
+* calibration from 52 ns, a threshold ramp held at the first rising q, then PRBS7
 * around the held threshold from t_prbs0 for 140 bits
-.param t_release=32n t_ramp0=690n t_ramp1=1090n t_prbs0=1100n
+.param t_release=52n t_ramp0=690n t_ramp1=1090n t_prbs0=1100n
 .param ramp_span=4m swing=5m bits=140
 .param t_stop={t_prbs0 + bits/fclk}
 

@@ -1,18 +1,19 @@
 * supply: threshold move under a 50 mVpp, 100 MHz square ripple on the supply
 .include ../spice/slicer.spice
 .include cosim.inc
+.include logic_settled.inc
 .include fixture.inc
 .include hold.inc
 
 .param fclk=400e6 thr_from=0 thr_to=0
 
-* calibration from 32 ns, a threshold ramp without ripple (held at the first rising q),
+* calibration from 52 ns, a threshold ramp without ripple (held at the first rising q),
 * ripple from t_ripple, then a second ramp around the held threshold. The ripple
 * edges come ripple_lead ahead of a sampling (falling) edge at the clock port, 100 to
 * 150 ps after the previous sampling edge while the StrongARM regenerates. That is the
 * worst lead of the ripple sweeps on the extracted core (make ripple-sweep): 2.35 ns
 * at ss_cold and 2.40 ns at tt and ff_hot, picked here by the supply.
-.param t_release=32n t_ramp0=690n t_ramp1=1090n
+.param t_release=52n t_ramp0=690n t_ramp1=1090n
 .param ripple_lead={vdd < 1.7 ? 2.35e-9 : 2.4e-9}
 .param lead={ripple_lead}
 .param t_ripple={(floor(1100n*fclk) + 0.5)/fclk - lead}

@@ -1,18 +1,26 @@
 * thrstep: decisions around a moved threshold, right after thr changes while slicing
 .include ../spice/slicer.spice
 .include cosim.inc
+.include logic_settled.inc
 .include fixture.inc
 .include hold.inc
 
 .param fclk=400e6
 
-* Calibration from 32 ns. thr goes to thr_steps once done, and a ramp finds the moved
+* Routed path from the thr pins to trim at the slow Liberty corner (ss, 100 C, 1.60 V):
+* thr_to_trim_ns = 4.57 in the flow bench's run of this logic on 2026-12-26. Take it
+* again from that figure when the logic changes.
+.param thr_delay=4.57n
+
+* Calibration from 52 ns. thr goes to thr_steps once done, and a ramp finds the moved
 * threshold and holds it. PRBS7 5 mV either side of it from t_prbs0 while thr is back
-* at 0, then thr returns to thr_steps at t_thr1, 100 ps ahead of a sampling edge, so
-* the second data clock after the change comes only 2.5 ns later. -13 steps take the
-* applied code across the 31/32 carry, so most switches of the DAC move.
-.param t_release=32n t_thr0=560n t_ramp0=580n t_ramp1=880n t_prbs0=890n
-.param t_back=900n t_thr1={(floor(1000n*fclk) + 0.5)/fclk - 100p} t_stop={t_thr1 + 100/fclk}
+* at 0, then thr returns to thr_steps at t_thr1. The logic sees that change thr_delay
+* later, 100 ps ahead of a sampling edge, and errors are counted from the second data
+* clock after the delayed change, only 2.5 ns after it. -13 steps take the applied
+* code across the 31/32 carry, so most switches of the DAC move.
+.param t_release=52n t_thr0=560n t_ramp0=580n t_ramp1=880n t_prbs0=890n
+.param t_back=900n t_thr1={(floor(1000n*fclk) + 0.5)/fclk - 100p - thr_delay}
+.param t_stop={t_thr1 + thr_delay + 100/fclk}
 .param thr_steps=-13 ramp_low=-20m ramp_high=-6m swing=5m
 .param thr_from=0 thr_to={thr_steps}
 

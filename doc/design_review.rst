@@ -341,3 +341,100 @@ edge, and both now count the rising edges after the release up to and including 
 that raises done (model_cal_clocks 50 in all six runs in the sign-off run). The three layout
 scripts still define their own drawing primitives, and one shared file comes with the
 drawing of the other four blocks.
+
+Review of the modes as built
+----------------------------
+
+With the modes built, the landed design was run on mismatch draws and in sequences
+that no bench ran, its logic, bias and clock-select netlists and power-down waveforms
+were read, and the routed logic's power was read in OpenSTA. Three holes were found,
+each silent (done high with a wrong code, or current that no row read), with three
+ways in which the obvious repair would fail. The logic was redesigned for them. The
+whole-slicer figures in the last column are from the sign-off run of @@RUN@@, with the
+preamp, StrongARM and SR latch extracted and the other blocks on their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - A low rst_n cleared the wake wait. With rst_n held low across the fall of pd
+       at 200 ns and released 100 ns after it, the search started while vbn_trim was
+       still settling, and the code froze at 60 at ss_cold and ss_hot, where the
+       slicer needs 33 (about 25 mV of residual) with done high.
+     - serious
+     - pd loads the wait and only the count of clk_cal edges with pd low ends it.
+       rst_n has no part in it.
+     - pd_residual, case 3 (that sequence): code 33 and @@R21@@ at ss_cold and ff_hot.
+       The logic bench holds rst_n across the fall of pd and releases it before,
+       inside and after the wait, and the planted fault wait_cleared_by_reset (the
+       old clear, in a copy) gave it @@FAULT_WAIT@@ failed mode checks.
+   * - R22
+     - The search's reset was rst_n && !(pd && !done), so done gated its own
+       asynchronous reset. A pd rising within clock-to-q of the edge that raises done
+       gave a runt that cleared the code while done stayed high.
+     - serious
+     - The search has no asynchronous reset but rst_n. pd stops its clock gate, and
+       on the first edge after the wait the search either starts over (done low) or
+       gets no edge at all (done high). No flip-flop of the search reads a signal
+       that pd changes asynchronously: the slicer's cal is a copy that pd clears,
+       and the search runs on its own copy, which only rst_n resets.
+     - logic_gate_sweep: the routed netlist in Icarus on the kit's cell models, pd
+       swept in 50 ps steps over a clock period either side of the done edge,
+       @@GATE@@ failed cases of 401. The logic bench sweeps pd over plus and minus
+       1 ns of that edge in the RTL.
+   * - R23
+     - The wake counter ran on the free-running clk_cal. In the routed logic eight
+       clkbuf_8, the counter's flip-flops and the clock gate's clock pin toggled at
+       100 MHz after done and in power-down, 128 uW at tt, which no bench saw.
+     - serious
+     - The counter and the capture of pd sit behind a clock gate of their own, on
+       only while the wait runs. CTS takes the two gated nets as its roots, so clk
+       drives only the two gates' clock pins.
+     - logic_power_done and logic_power_pd (flow bench, tt Liberty, activity from a
+       gate-level VCD of each mode, clk_cal at 100 MHz): @@PDONE@@ uW after done and
+       @@PPD@@ uW in power-down.
+   * - R24
+     - A plain two-flop synchroniser on pd misses a pulse between two clock edges,
+       while the bias switches act at once: a 5 ns pd empties about 100 mV of
+       vbn_trim.
+     - serious
+     - pd sets the capture flip-flops, the count and the wait asynchronously, and
+       its release passes two flip-flops.
+     - pd_residual, case 4 (a 5 ns pd between clock edges in mid-search): the search
+       started over after the wait, @@R24@@. The logic bench's 1 ns and 5 ns pulses
+       on both clock phases.
+   * - R25
+     - A pd that only freezes the search leaves cal high, and the clock select's cal
+       NAND has no pdb, so it switches about 25 fF at 100 MHz.
+     - moderate
+     - pd clears cal at once, and cal stays low through the wait.
+     - pd_current_search, a 1 us pd in mid-search with both clocks running:
+       @@R25@@. The logic bench checks cal 1 ps after every rise of pd.
+   * - R26
+     - Once rst_n no longer clears the wait, only pd gives it a value: after a
+       power-up with pd low the count is unknown.
+     - moderate
+     - The power-up rule is pd high while the supply, ibias and clk_cal come up. The
+       benches that start settled build the logic with a one-clock wait after a pd
+       pulse at the logic's own input, and the mode benches keep the wait of 200.
+     - logic_reset: every output known after power-up by the rule with clk_cal
+       running, held low and held high. calibration_time: 50 clocks. The reset test
+       prints its power-ups with pd low apart, as information.
+
+Lesser findings, with their fixes: pdsearch's two sequences took 740 to 750 s a run,
+the longest of CI, and its four cases now run side by side through the row's `at`
+list, the longest at @@PDTIME@@ s. The thrstep bench gives the logic's thr bridges the
+routed path from thr to trim at the slow Liberty corner (4.57 ns), and counts from the
+second data clock after the delayed change. The datasheet writes the power-down
+current's condition (ibias off), and the threshold adjust's reach of 20 steps either
+way at ss_cold. The supply ripple's worst lead is unchanged on this design, and its
+spread over mismatch draws is recorded in Ripple sweep of the supply bench. Once the
+wait counts only with pd low, a clk_cal stopped after the fall of pd holds the count,
+so a reset after the clock returns takes the wait plus 50 clocks, which the datasheet
+gives in its table of sequences.

@@ -4,6 +4,10 @@
 create_clock -name clk -period 10.0 [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
 
+# The gated clocks wake_clk and search_clk are clk through the kit's dlclkp cells. STA
+# carries clk through them and checks each gate's enable against its own clock pin, so
+# they get no clocks of their own.
+
 # derates
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
@@ -23,19 +27,22 @@ set_input_delay -clock clk -clock_fall -min 0.3 [get_ports q]
 # Reset release
 # rst_n is released asynchronously to clk, so we time recovery against this input delay
 # and drop removal and hold. On the first edge after release only cal changes and every
-# other register loads its reset value again, so a release next to an edge only delays
-# the start by one clock. The clock gate's enable does not follow rst_n while done is low.
+# other register of the search loads its reset value again, so a release next to an edge
+# only delays the start by one clock. rst_n does not reach the wake-up wait.
 set_input_delay -clock clk 2.0 [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # Power-down
-# pd is asynchronous to clk. It resets the search flip-flops while done is low, turns
-# the clock gate off and loads the wake count. Its fall only starts the wait, since cal
-# rises only once the count has run out, so a fall next to an edge can at most move the
-# end of the wait by a clock or two. Like rst_n, it is timed against this input delay
-# for recovery and the gate's setup, and removal and hold are dropped.
-set_input_delay -clock clk 2.0 [get_ports pd]
-set_false_path -hold -from [get_ports pd]
+# pd is asynchronous to clk in both directions and no check against clk applies to it, so
+# every path from it is false. Its rise sets the wake flip-flops and clears cal at once,
+# and each gate either turns off before the next edge or lets that whole edge through
+# (the search gate through waiting), which the gate-level sweep of pd around the done
+# edge checks on the functional cell models. On its fall only pd_meta changes, since
+# pd_held, waiting and the count load their set values again until pd_held falls a clock
+# later, so pd_meta is the first stage of a synchroniser. cal sees no edge near the fall,
+# because the search gate stays off for the whole wait.
+set_input_delay -clock clk 0.0 [get_ports pd]
+set_false_path -from [get_ports pd]
 
 # Code, calibration mode and done
 # cal drives the input switches and the clock select of the slicer, and code and done

@@ -2,12 +2,20 @@
 
 // Calibration of the real-number model by the logic, once with the block parameters
 // and then over draws of offset, trim weights and noise for the yield.
+//
+// The logic's wake-up wait has no value until a pd, so the logic powers up by its rule,
+// with pd high and rst_n low. The model starts with its bias settled, as the whole-slicer
+// benches start from a settled operating point, so it stands for a slicer after its
+// power-up wait: the logic is built with a one-clock wait, its pd is a 1 ns pulse at the
+// logic's input alone, and the first reset is released once that wait is over. Every
+// calibration after it is a plain reset, counted from the release as before.
 module model_tb;
 
   logic       clk_cal = 1'b1;
   logic       clk_data = 1'b1;
   logic       rst_n = 1'b0;
   logic       pd = 1'b0;
+  logic       pd_logic;
   logic [5:0] thr = 6'd0;
   real        vin = 0.0;
   logic       q;
@@ -29,10 +37,12 @@ module model_tb;
       .q       (q)
   );
 
-  slicer_cal calibration (
+  slicer_cal #(
+      .WAKE_CLOCKS(1)
+  ) calibration (
       .clk  (clk_cal),
       .rst_n(rst_n),
-      .pd   (pd),
+      .pd   (pd_logic),
       .q    (q),
       .thr  (thr),
       .code (code),
@@ -86,7 +96,13 @@ module model_tb;
     void'($value$plusargs("unit_sigma=%f", unit_sigma));
     void'($value$plusargs("offset_span=%f", offset_span));
     void'($value$plusargs("limit=%f", limit));
+
+    // power-up of the logic: pd high with rst_n low, then the wait after its fall
+    #0.5;
+    pd_logic = 1'b1;
     #1;
+    pd_logic = 1'b0;
+    repeat (calibration.WAKE_CLOCKS + 3) @(posedge clk_cal);
 
     // block parameters as measured
     calibrate(clocks);

@@ -1,10 +1,15 @@
 `timescale 1ns / 1ps
 
-// One power-up followed by every reset and power-down scenario, for one level of
-// clk_cal at power-up, and with pd high or low at power-up
+// One power-up followed by every reset and power-down scenario. The power-up rule of the
+// logic is that pd is high while the supply and clk_cal come up, with rst_n low, and
+// rst_n is released either while pd is still high or after pd falls. A run follows that
+// rule with clk_cal running, held low or held high at power-up, and rst_n released in
+// power-down or held low across the fall of pd. A run with pd low at power-up is outside
+// the rule and only printed.
 module slicer_cal_reset_run #(
     parameter int power_up = 0,
-    parameter bit pd_at_power_up = 1'b0
+    parameter bit pd_at_power_up = 1'b1,
+    parameter bit release_in_pd = 1'b1
 );
 
   localparam int RUNNING = 0;
@@ -12,11 +17,11 @@ module slicer_cal_reset_run #(
   localparam int HELD_HIGH = 2;
   localparam int WAIT_LIMIT = 100;
 
-  // clocks, input, reset and modes
+  // clocks, input, reset and modes; rst_n and pd have no value until the supply is up
   logic clk = power_up == HELD_HIGH;
   logic clock_running = power_up == RUNNING;
-  logic rst_n = 1'b1;
-  logic pd = pd_at_power_up;
+  logic rst_n;
+  logic pd;
   logic [5:0] thr = 6'd0;
 
   always begin
@@ -32,8 +37,8 @@ module slicer_cal_reset_run #(
       .vin     (vin)
   );
 
-  // q is unknown from time zero to the first release, so the first reset must clear
-  // the outputs without help from q
+  // q is unknown from time zero to the first release, so the power-up must set the
+  // outputs without help from q
   logic       q_known = 1'b0;
   logic       q_model;
   logic       q;
@@ -76,10 +81,12 @@ module slicer_cal_reset_run #(
       HELD_LOW:  clock = "clk_cal held low at power-up";
       default:   clock = "clk_cal held high at power-up";
     endcase
-    return pd_at_power_up ? {clock, " with pd high"} : clock;
+    if (!pd_at_power_up) return {clock, " with pd low"};
+    if (release_in_pd) return {clock, " with pd high, rst_n released in power-down"};
+    return {clock, " with pd high, rst_n held low across the fall of pd"};
   endfunction
 
-  // unknown watch, on every change and every 50 ps, from the first assertion of reset
+  // unknown watch, on every change and every 50 ps, from the power-up on
   bit      watching = 1'b0;
   bit      finished = 1'b0;
   int      unknowns = 0;
@@ -89,27 +96,22 @@ module slicer_cal_reset_run #(
   realtime last_unknown = 0.0;
   string   first_values = "";
 
-  // The outputs code, trim, cal and done are counted from the first assertion of rst_n
-  // on. pd alone is no reset: at power-up done is unknown, so pd cannot tell whether to
-  // hold the search or keep the code, and the runs with pd high at power-up leave their
-  // outputs unknown until rst_n falls.
+  // The outputs code, trim, cal and done are counted from the power-up on, that is from
+  // the instant the supply is up with pd high and rst_n low. rst_n sets code, trim, cal
+  // and done; pd sets the wake-up wait, which nothing else gives a value, and whose first
+  // edge after pd falls gives the end of the wait its value.
   //
   // XOR reduction, since Icarus 13 gives $isunknown of a concatenation as 1 even when
   // every bit is known.
   //
-  // The gated clock is watched too but counted apart. The clock gate's latch has no
+  // The gated clocks are watched too but counted apart. A clock gate's latch has no
   // reset and loads only while clk is low, so after a power-up with clk held high it
-  // stays unknown until clk first falls, while the flip-flops are held in reset. It is
-  // no output of the logic, and the kit's dlclkp cell behaves the same.
-  //
-  // The wake-up count has no reset value either. A low rst_n clears it on a rising edge
-  // of clk_cal, and pd loads it, so every first reset here sees clk_cal rise while
-  // rst_n is low. A first reset with clk_cal stopped throughout would leave it
-  // unknown, and the search would never start.
+  // stays unknown until clk first falls, while the flip-flops behind it are held by rst_n
+  // and pd. It is no output of the logic, and the kit's dlclkp cell behaves the same.
   int gated_clock_unknowns = 0;
 
   task automatic sample();
-    if (watching && (^dut.gated_clk) === 1'bx) gated_clock_unknowns++;
+    if (watching && (^{dut.search_clk, dut.wake_clk}) === 1'bx) gated_clock_unknowns++;
     if (watching && (^{code, trim, cal, done}) === 1'bx) begin
       unknowns++;
       if (scenario_unknowns == 0) begin
@@ -125,11 +127,11 @@ module slicer_cal_reset_run #(
   // within the same time step.
   logic settled = 1'b0;
 
-  always @(code or trim or cal or done or dut.gated_clk) settled <= ~settled;
+  always @(code or trim or cal or done or dut.search_clk or dut.wake_clk) settled <= ~settled;
   always @(settled) sample();
 
   // The time step is offset by 25 ps, so that no sample falls in the same time step
-  // as an assertion of reset, ahead of the flip-flops' own response.
+  // as a change of rst_n or pd, ahead of the flip-flops' own response.
   initial begin
     #0.025;
     forever begin
@@ -138,16 +140,33 @@ module slicer_cal_reset_run #(
     end
   end
 
+  // A run outside the power-up rule prints its unknowns as information only.
   task automatic begin_scenario(input string name);
     end_scenario();
     scenario = {power_up_name(), ", ", name};
   endtask
 
   task automatic end_scenario();
-    if (scenario_unknowns > 0)
-      $display("FAIL unknown outputs: %s: %0d samples from %0.3f ns to %0.3f ns, first %s", scenario,
-               scenario_unknowns, first_unknown, last_unknown, first_values);
+    if (scenario_unknowns > 0 && pd_at_power_up)
+      $display("FAIL unknown outputs: %s: %0d samples from %0.3f ns to %0.3f ns, first %s",
+               scenario, scenario_unknowns, first_unknown, last_unknown, first_values);
+    else if (scenario_unknowns > 0)
+      $display({"info, not counted (outside the power-up rule): unknown outputs: %s: %0d samples ",
+                "from %0.3f ns to %0.3f ns, first %s"}, scenario, scenario_unknowns, first_unknown,
+               last_unknown, first_values);
     scenario_unknowns = 0;
+  endtask
+
+  // A run outside the power-up rule that cannot go on ends there, and the others go on.
+  task automatic cannot_go_on(input string what);
+    if (pd_at_power_up)
+      $fatal(1, "%s: %s, the reset test cannot go on", scenario, what);
+    $display("info, not counted (outside the power-up rule): %s: %s, the run ends here", scenario,
+             what);
+    end_scenario();
+    watching = 1'b0;
+    finished = 1'b1;
+    disable scenarios;
   endtask
 
   // helpers
@@ -173,9 +192,21 @@ module slicer_cal_reset_run #(
       clocks++;
       #0.001;
     end
-    if (done !== 1'b1)
-      $fatal(1, "%s: no done within %0d clocks, the reset test cannot go on", scenario,
-             wake_clocks + WAIT_LIMIT);
+    if (done !== 1'b1) cannot_go_on($sformatf("no done within %0d clocks", wake_clocks + WAIT_LIMIT));
+  endtask
+
+  // After a power-down the search starts only after the wait; a scenario meant for
+  // mid-search waits for it.
+  task automatic wait_search();
+    int clocks;
+    clocks = 0;
+    while (cal !== 1'b1 && clocks < wake_clocks + WAIT_LIMIT) begin
+      @(posedge clk);
+      clocks++;
+      #0.001;
+    end
+    if (cal !== 1'b1)
+      cannot_go_on($sformatf("no search within %0d clocks", wake_clocks + WAIT_LIMIT));
   endtask
 
   task automatic power_down_while_stopped(input logic level, input real hold_ns);
@@ -221,10 +252,12 @@ module slicer_cal_reset_run #(
     clock_running = 1'b1;
   endtask
 
-  initial begin
-    // power-up and the first reset; with pd high at power-up, rst_n is released first
-    #2;
-    begin_scenario("first reset");
+  initial begin : scenarios
+    // power-up: the supply comes up 1 ns in, with pd high (or low, outside the rule) and
+    // rst_n low; a held clk_cal starts 28 ns later
+    #1;
+    begin_scenario("power-up");
+    pd = pd_at_power_up;
     rst_n = 1'b0;
     watching = 1'b1;
     #28;
@@ -232,14 +265,22 @@ module slicer_cal_reset_run #(
     repeat (3) @(posedge clk);
     @(negedge clk);
     q_known = 1'b1;
-    #2;
-    rst_n = 1'b1;
-    if (pd_at_power_up) begin
+    if (!pd_at_power_up) begin
+      #2;
+      rst_n = 1'b1;
+    end else if (release_in_pd) begin
+      #2;
+      rst_n = 1'b1;
       repeat (5) @(posedge clk);
       #3;
       pd = 1'b0;
-      wait_done();
+    end else begin
+      #2;
+      pd = 1'b0;
+      repeat (10) @(posedge clk);
+      release_reset();
     end
+    wait_search();
 
     // mid-search, clk_cal running
     repeat (20) @(posedge clk);
@@ -310,19 +351,42 @@ module slicer_cal_reset_run #(
     repeat (2) @(posedge clk);
     rst_n = 1'b1;
 
-    // pd in mid-search: 1 us, 0.5 ns, and with clk_cal stopped low and high
+    // pd in mid-search: 1 us, 0.5 ns, and with clk_cal stopped low and high; each
+    // search after it starts only after the wait
     repeat (20) @(posedge clk);
     begin_scenario("pd for 1 us in mid-search, clk_cal running");
     pulse_pd(3, 1000);
+    wait_search();
     repeat (30) @(posedge clk);
     begin_scenario("pd for 0.5 ns in mid-search");
     pulse_pd(6, 0.5);
+    wait_search();
     repeat (30) @(posedge clk);
     begin_scenario("pd in mid-search, clk_cal stopped low");
     power_down_while_stopped(1'b0, 30.0);
+    wait_search();
     repeat (30) @(posedge clk);
     begin_scenario("pd in mid-search, clk_cal stopped high");
     power_down_while_stopped(1'b1, 30.0);
+    wait_search();
+
+    // pd pulses of 1 ns and 5 ns between clock edges, in the high and the low phase
+    repeat (20) @(posedge clk);
+    begin_scenario("1 ns pd pulse in the high phase of clk_cal, in mid-search");
+    pulse_pd(1, 1);
+    wait_search();
+    repeat (20) @(posedge clk);
+    begin_scenario("1 ns pd pulse in the low phase of clk_cal, in mid-search");
+    pulse_pd(6, 1);
+    wait_search();
+    repeat (20) @(posedge clk);
+    begin_scenario("5 ns pd pulse across the falling edge of clk_cal, in mid-search");
+    pulse_pd(2.5, 5);
+    wait_search();
+    repeat (20) @(posedge clk);
+    begin_scenario("5 ns pd pulse ending 0.1 ns before a rising edge of clk_cal, in mid-search");
+    pulse_pd(4.9, 5);
+    wait_search();
 
     // pd on rising edges of clk_cal, in mid-search
     repeat (30) @(posedge clk);
@@ -330,6 +394,30 @@ module slicer_cal_reset_run #(
     pd = 1'b1;
     repeat (2) @(posedge clk);
     pd = 1'b0;
+    wait_search();
+
+    // a reset pulse inside the wait, in mid-search
+    repeat (30) @(posedge clk);
+    begin_scenario("reset pulse inside the wait after a pd in mid-search");
+    pulse_pd(3, 20);
+    repeat (50) @(posedge clk);
+    reset_while_running();
+    wait_search();
+
+    // pd rising 50 ps before, on, and 50 ps after the edge that raises done, the 50th
+    // after a release
+    for (int shift = -1; shift <= 1; shift++) begin
+      wait_done();
+      repeat (5) @(posedge clk);
+      begin_scenario("reset before a power-down at done");
+      reset_while_running();
+      repeat (49) @(posedge clk);
+      begin_scenario($sformatf("pd rising %0d ps from the edge that raises done", 50 * shift));
+      @(negedge clk);
+      pulse_pd(5.0 + 0.05 * shift, 20);
+      wait_done();
+      repeat (wake_clocks + 10) @(posedge clk);
+    end
 
     // pd after done, with thr applied, clk_cal running and stopped
     wait_done();
@@ -337,15 +425,15 @@ module slicer_cal_reset_run #(
     repeat (5) @(posedge clk);
     begin_scenario("pd after done, clk_cal running");
     pulse_pd(3, 1000);
-    repeat (5) @(posedge clk);
+    repeat (wake_clocks + 10) @(posedge clk);
     begin_scenario("pd after done, clk_cal stopped high");
     power_down_while_stopped(1'b1, 30.0);
-    repeat (5) @(posedge clk);
+    repeat (wake_clocks + 10) @(posedge clk);
     begin_scenario("pd after done, clk_cal stopped low");
     power_down_while_stopped(1'b0, 30.0);
+    repeat (wake_clocks + 10) @(posedge clk);
 
     // rst_n released while pd is high, from done
-    repeat (5) @(posedge clk);
     begin_scenario("reset asserted and released while pd is high");
     #3;
     pd = 1'b1;
@@ -357,10 +445,11 @@ module slicer_cal_reset_run #(
     repeat (10) @(posedge clk);
     #3;
     pd = 1'b0;
+    wait_done();
 
-    // reset held low across the fall of pd, in mid-search
-    repeat (wake_clocks + 20) @(posedge clk);
-    begin_scenario("reset held low across the fall of pd");
+    // reset held low across the fall of pd, from done, released inside the wait
+    repeat (5) @(posedge clk);
+    begin_scenario("reset held low across the fall of pd, released inside the wait");
     #3;
     rst_n = 1'b0;
     #10;
@@ -368,6 +457,19 @@ module slicer_cal_reset_run #(
     #30;
     pd = 1'b0;
     repeat (3) @(posedge clk);
+    release_reset();
+    wait_search();
+
+    // reset held low across the fall of pd, from mid-search, released after the wait
+    repeat (20) @(posedge clk);
+    begin_scenario("reset held low across the fall of pd, released after the wait");
+    #3;
+    rst_n = 1'b0;
+    #10;
+    pd = 1'b1;
+    #30;
+    pd = 1'b0;
+    repeat (wake_clocks + 20) @(posedge clk);
     release_reset();
 
     // thr stepped through a search and after done
@@ -389,19 +491,44 @@ endmodule
 
 module slicer_cal_reset_tb;
 
-  slicer_cal_reset_run #(.power_up(0)) running ();
-  slicer_cal_reset_run #(.power_up(1)) held_low ();
-  slicer_cal_reset_run #(.power_up(2)) held_high ();
-  slicer_cal_reset_run #(.power_up(0), .pd_at_power_up(1'b1)) running_pd ();
+  // by the power-up rule
+  slicer_cal_reset_run #(.power_up(0), .release_in_pd(1'b1)) running_release_in_pd ();
+  slicer_cal_reset_run #(.power_up(1), .release_in_pd(1'b1)) held_low_release_in_pd ();
+  slicer_cal_reset_run #(.power_up(2), .release_in_pd(1'b1)) held_high_release_in_pd ();
+  slicer_cal_reset_run #(.power_up(0), .release_in_pd(1'b0)) running_reset_across_pd ();
+  slicer_cal_reset_run #(.power_up(1), .release_in_pd(1'b0)) held_low_reset_across_pd ();
+  slicer_cal_reset_run #(.power_up(2), .release_in_pd(1'b0)) held_high_reset_across_pd ();
+
+  // outside it: pd low at power-up
+  slicer_cal_reset_run #(.power_up(0), .pd_at_power_up(1'b0)) running_pd_low ();
+  slicer_cal_reset_run #(.power_up(1), .pd_at_power_up(1'b0)) held_low_pd_low ();
+  slicer_cal_reset_run #(.power_up(2), .pd_at_power_up(1'b0)) held_high_pd_low ();
 
   initial begin
-    wait (running.finished && held_low.finished && held_high.finished && running_pd.finished);
-    $display({"gated clock unknown in %0d, %0d, %0d and %0d samples (clk_cal running, held low, ",
-              "held high at power-up, and running with pd high), not outputs and not counted"},
-             running.gated_clock_unknowns, held_low.gated_clock_unknowns,
-             held_high.gated_clock_unknowns, running_pd.gated_clock_unknowns);
-    $display("unknown_outputs = %0d", running.unknowns + held_low.unknowns + held_high.unknowns +
-             running_pd.unknowns);
+    wait (running_release_in_pd.finished && held_low_release_in_pd.finished &&
+          held_high_release_in_pd.finished && running_reset_across_pd.finished &&
+          held_low_reset_across_pd.finished && held_high_reset_across_pd.finished &&
+          running_pd_low.finished && held_low_pd_low.finished && held_high_pd_low.finished);
+    $display({"gated clocks unknown in %0d, %0d and %0d samples (clk_cal running, held low, held ",
+              "high at power-up, rst_n released in power-down) and %0d, %0d and %0d (rst_n held ",
+              "across the fall of pd), not outputs and not counted"},
+             running_release_in_pd.gated_clock_unknowns, held_low_release_in_pd.gated_clock_unknowns,
+             held_high_release_in_pd.gated_clock_unknowns,
+             running_reset_across_pd.gated_clock_unknowns,
+             held_low_reset_across_pd.gated_clock_unknowns,
+             held_high_reset_across_pd.gated_clock_unknowns);
+    $display({"info, not counted (outside the power-up rule): with pd low at power-up, %0d, %0d and ",
+              "%0d samples of unknown outputs and %0d, %0d and %0d of unknown gated clocks (clk_cal ",
+              "running, held low, held high). Nothing but pd gives the wait's flip-flops a value, so ",
+              "until the first pd the search's clock gate has an unknown enable; the outputs look ",
+              "known only because Icarus takes a gated clock's change to or from x as an edge"},
+             running_pd_low.unknowns, held_low_pd_low.unknowns, held_high_pd_low.unknowns,
+             running_pd_low.gated_clock_unknowns, held_low_pd_low.gated_clock_unknowns,
+             held_high_pd_low.gated_clock_unknowns);
+    $display("unknown_outputs = %0d", running_release_in_pd.unknowns +
+             held_low_release_in_pd.unknowns + held_high_release_in_pd.unknowns +
+             running_reset_across_pd.unknowns + held_low_reset_across_pd.unknowns +
+             held_high_reset_across_pd.unknowns);
     $finish;
   end
 

@@ -1,5 +1,6 @@
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -128,3 +129,26 @@ def test_link_cosim_names_the_binary_in_lowercase(tmp_path):
 def test_link_cosim_refuses_a_missing_binary(tmp_path):
     with pytest.raises(BenchError):
         model_bench.link_cosim(tmp_path, 'sim_args=["/no/such/slicer_cal.vvp"]\n')
+
+
+def test_link_cosim_links_each_binary_of_a_deck(tmp_path):
+    product, settled = tmp_path / "slicer_cal.vvp", tmp_path / "slicer_cal_settled.vvp"
+    product.write_text("#! vvp\n")
+    settled.write_text("#! vvp\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    text = model_bench.link_cosim(run, f'.model a d_cosim sim_args=["{settled}"]\n'
+                                       f'.model b d_cosim sim_args=["{product}"]\n')
+    assert text == '.model a d_cosim sim_args=["./cosim_0.vvp"]\n.model b d_cosim sim_args=["./cosim_1.vvp"]\n'
+    assert (run / "cosim_0.vvp").resolve() == settled.resolve()
+    assert (run / "cosim_1.vvp").resolve() == product.resolve()
+
+
+def test_calibrate_deck_runs_the_settled_logic(tmp_path, monkeypatch):
+    # needs make cosim; the model bench's transistor run must wait one clock, as the
+    # calibrate bench does, or its search would never start
+    root = Path(__file__).resolve().parent.parent
+    monkeypatch.setattr(model_bench, "ROOT", root)
+    text = model_bench.link_cosim(tmp_path, expand(root / "benches" / "calibrate.sp"))
+    assert text.count("sim_args=") == 1 and 'sim_args=["./cosim_0.vvp"]' in text
+    assert (tmp_path / "cosim_0.vvp").resolve() == (root / "build" / "cosim" / "slicer_cal_settled.vvp").resolve()

@@ -10,6 +10,9 @@ evenly. The code is then frozen and the slicer returns to the data clock. Its ma
 figure is the residual input offset after calibration, at most 1.5 mV. A power-down
 input keeps the calibration while the slicer draws about a microamp, and a threshold
 adjust moves the decision level by whole trim steps once the calibration is done.
+After every power-down the logic waits 200 calibration clocks with pd low for the trim
+bias to return, whatever rst_n does, and a power-up is a wake-up: pd is held high while
+the supply, ibias and clk_cal come up.
 
 ```
  inp ──┬─[series TG]──┐                 ┌────────── trim DAC (6 bit + half cells) ◄── code, cal
@@ -133,8 +136,8 @@ again with the drawn core extracted.
 | ibias | input | 20 uA bias current sunk by the slicer |
 | clk_data | input | 400 MHz data clock. The slicer samples on its falling edge |
 | clk_cal | input | 100 MHz calibration clock. The slicer samples on its falling edge, and the logic takes q on its rising edge |
-| rst_n | input | Calibration reset, low active and asynchronous. Its release starts the calibration |
-| pd | input | Power-down, high active and asynchronous. Bias currents off, StrongARM held in reset, q held, code and done kept |
+| rst_n | input | Calibration reset, low active and asynchronous. Its release starts the calibration, once any wait after a power-down is over |
+| pd | input | Power-down, high active and asynchronous. Bias currents off, StrongARM held in reset, q held, cal low, code and done kept. After it falls the logic waits 200 clk_cal edges, then keeps a finished code or searches again. High at power-up |
 | thr[5:0] | input | Decision threshold adjust, two's complement, in trim steps, applied while done is high |
 | q, qb | output | Latched decision, valid about 0.6 ns (tt) after the sampling edge and held until the next one. q is high when inp is above inn |
 | done | output | High once the trim code is frozen |

@@ -86,15 +86,17 @@ decision threshold by whole trim steps (0.85 mV at ss_cold to 1.07 mV at ss_hot,
 Electrical characteristics). A positive thr raises the threshold, so more of the input
 counts as a zero. The sum clamps at the ends of the code range and never wraps, since
 a wrap would throw the threshold about 60 mV the other way. With raw offsets under 9
-mV every calibrated code leaves at least 23 steps either way. During the search thr is
+mV every calibrated code leaves at least 20 steps either way at ss_cold, where the step
+is smallest against the reach. During the search thr is
 ignored, and a change of thr never starts a new calibration.
 
-The add is combinational inside the logic, whose clock is stopped after done. In the
-whole-slicer run the logic takes 30 ps, and decisions 5 mV beyond the moved threshold
-are right from the second data clock after thr changes, with the change 100 ps ahead
-of a sampling edge. The routed logic's own path from thr to trim adds up to 4.65 ns at
-the flow's slow Liberty corner (ss, 100 C, 1.60 V), so a system that changes thr at
-that corner should count the new threshold from the third data clock.
+The add is combinational inside the logic, whose search clock is stopped after done.
+The routed logic's path from thr to trim is @@THR@@ ns at the flow's slow Liberty corner
+(ss, 100 C, 1.60 V), and the whole-slicer run carries it: the logic's thr inputs take
+that delay, the delayed change lands 100 ps ahead of a sampling edge, and decisions 5 mV
+beyond the moved threshold are right from the second data clock after it. So a system
+that changes thr should count the new threshold from the second data clock after
+4.6 ns, that is from the fourth data clock after the change at 400 MHz.
 
 The threshold adjust moves with temperature like the calibration itself (see Drift
 after calibration below).
@@ -102,26 +104,37 @@ after calibration below).
 ## Power-down and wake-up
 
 While pd is high the bias cell pulls vbn, vbn_trim and vcas to vss, turns off its PMOS
-copy mirror, and holds the ibias pin at vss, so the bench current can be switched off
-with pd. The clock select holds the StrongARM clock high, its reset, in both of its
-stages, so nothing switches with both clocks running, and the SR latch holds q. The
-logic's clock gate is off. A pd that comes once done is high keeps code and done, so the
-slicer wakes with its calibration. A pd that comes during the search holds the logic as
-a reset does.
+copy mirror, and holds the ibias pin at vss. The clock select holds the StrongARM clock
+high, its reset, in both of its stages, so nothing switches with both clocks running,
+and the SR latch holds q. In the logic, pd clears cal at once, stops the search's
+clock gate, and loads the wake count, all asynchronously, so a pulse of any width is
+seen. A pd that comes once done is high keeps code and done, so the slicer wakes with
+its calibration. A pd that comes during the search freezes it.
 
 When pd falls, vbn returns within about 70 ns, but vbn_trim drives about 30 pF of trim
 gates from about 20 uA and needs up to 1.23 us to bring the trim within a quarter step
 (the wake bench below). A search started at once would decide its top bits with no
-trim current. So after pd falls the logic waits 200 calibration clocks (2.0 us) before
-it raises cal, whenever pd came before done or rst_n was released while pd was high.
-Only pd starts the wait, so a plain reset still calibrates in 50 clocks.
+trim current. So after every power-down the logic waits 200 rising edges of clk_cal
+(2.0 us at 100 MHz) with pd low before the search may run. The release of pd passes
+two flip-flops first, so the count starts from a clean edge. On the clock after the
+wait the logic decides: with done high the code is kept, and with done low the search
+starts over from code 32. rst_n has no part in the wait, so no order of pd, rst_n and
+clk_cal lets a search start less than the wait after the last fall of pd. A reset
+with no power-down before it still calibrates in 50 clocks.
 
 | Case | What happens after pd falls |
 |---|---|
 | pd while done is high | code and done kept, the threshold returns with the trim bias |
-| pd during the search | wait of 200 clocks, then a calibration of 50 clocks |
+| pd during the search, of any width | wait of 200 clocks, then a new calibration of 50 clocks |
 | rst_n released while pd is high | wait of 200 clocks, then a calibration of 50 clocks |
-| rst_n held low across the fall of pd | no wait, the calibration starts at the release of rst_n |
+| rst_n held low across the fall of pd | the wait runs from the fall of pd, and the calibration starts after it or at the release of rst_n, whichever is later |
+| a reset pulse inside the wait | the wait runs on, then a calibration of 50 clocks |
+| clk_cal stopped after the fall of pd | the count holds, so the wait ends 200 edges after pd fell, counted once the clock runs again |
+| pd at the edge that raises done | either done high with the search's code, or done low and a new search after the wait |
+
+A power-down always ends in one of the two states of the table's last row: the search's
+flip-flops sit behind their own clock gate and have no reset but rst_n, so an edge
+either reaches all of them or none.
 
 The wake bench (benches/wake.sp) runs the front end at code 0, the largest trim
 imbalance, with pd high at the operating point and the bench current off, and reads
@@ -138,17 +151,17 @@ extracted, the other blocks on their schematics, no mismatch):
 
 ## Power-up sequence
 
-The bias settles as it does after pd, so after power-up the calibration must not start
-before the trim bias has returned. Either of two sequences serves:
+The logic's wait gets its value only from pd, and the bias needs the same time after
+power-up as after a power-down, so a power-up is a wake-up in every respect:
 
-1. Apply the supply and ibias with pd high and rst_n low. Release rst_n while pd is
-   still high, then drop pd. The logic waits its 200 clocks by itself.
-2. Apply the supply and ibias with pd low and rst_n low, and release rst_n at least
-   2 us after ibias is on, the logic's own wait.
+1. Apply the supply with pd high and rst_n low, then ibias and clk_cal.
+2. Release rst_n whenever convenient, while pd is still high or later.
+3. Drop pd once the supply, ibias and clk_cal are up. The logic waits its 200 clocks
+   and then calibrates, so done rises about 2.5 us after pd falls.
 
-In both, clk_cal must rise at least once while rst_n is low after power-up, because the
-logic's wake counter gets its first value from that edge. A low rst_n clears the
-wait, so after a power-down rst_n should not be pulsed within 2 us of the fall of pd.
+With pd low at power-up the wait has no value and the search may never start, and
+with rst_n high the code and done are unknown until the first reset. The reset test
+powers up by these steps with clk_cal running, held low and held high.
 
 ## Drift after calibration
 
@@ -193,8 +206,8 @@ low R and C). A blank cell is a corner where the row does not run.
 | Input-referred noise, uV rms | estimate from .noise, StrongARM in reset | 203 | 183 | 229 | 232 | none | extracted core |
 | Model against transistors, codes | calibrated code, 2 samples | 0 | 0 | | 0 | at most 1 | model and extracted core |
 | Model yield, % | 500 draws a sample, within 1.5 mV, 2 samples | 100 | 100 | | 100 | at least 99 (stretch) | model |
-| Power-down supply current, uA | both clocks running, entered with done high and in reset, last 100 ns of 400 ns | 0.72 | 0.67 | 0.82 | 1.20 | at most 5 | extracted core |
-| Power-down supply current, uA | entered during the search, last 500 ns of 1 us | | 0.25 | | 0.65 | at most 5 | extracted core |
+| Power-down supply current, uA | ibias off, both clocks running, entered with done high and in reset, last 100 ns of 400 ns | 0.72 | 0.67 | 0.82 | 1.20 | at most 5 | extracted core |
+| Power-down supply current, uA | ibias off, both clocks running, entered during the search, last 500 ns of 1 us | | 0.25 | | 0.65 | at most 5 | extracted core |
 | Wake-up, us | pd falling to every decision right 2 mV beyond the threshold, thr at +16 | 0.699 | 0.684 | 0.779 | 0.724 | at most 1.0 | extracted core |
 | Threshold after wake-up, mV | against before the power-down, thr at +16 | 0.061 | 0.035 | 0.052 | 0.060 | at most 0.2 | extracted core |
 | Residual offset after power-down, mV | 1 us pd pulse in mid-search, and rst_n released while pd is high | | 0.292 | | 0.334 | at most 1.5 | extracted core |
@@ -268,22 +281,33 @@ ss_cold sample 1, where they differed by one ramp step (0.5 mV).
 
 ## Calibration logic
 
-rtl/slicer_cal.sv is synthesisable SystemVerilog. Its clock gate is the kit's
-sky130_fd_sc_hd__dlclkp_1 in the flow and a latch with an AND gate in simulation.
+rtl/slicer_cal.sv is synthesisable SystemVerilog. It has two clock gates, the kit's
+sky130_fd_sc_hd__dlclkp_1 in the flow and a latch with an AND gate in simulation. The
+search gate runs while done is low and no wait is pending, and the wake gate runs only
+during the wait after a power-down, so once done is high, or while pd is high, clk_cal
+reaches nothing but the two gates' clock pins.
 
 | Check | Figure | Limit |
 |---|---|---|
-| Failed checks of the logic bench | 0 | 0 |
-| Failed checks of its threshold adjust and power-down cases | 0 | 0 |
-| Unknown outputs in the reset test | 0 | 0 |
-| Worst setup slack, ss 100 C 1.60 V, 5% derate, ns | 0.247 | at least 0 |
-| Worst hold slack, ff -40 C 1.95 V, 5% derate, ns | 0.195 | at least 0 |
-| Routing and DRC violations | 0 | 0 |
+| Failed checks of the logic bench | @@LB@@ | 0 |
+| Failed checks of its threshold adjust, power-down and wake-up cases | @@LM@@ | 0 |
+| Unknown outputs in the reset test | @@LR@@ | 0 |
+| Failed cases of the routed netlist with pd swept around the done edge | @@GATE@@ of 401 | 0 |
+| Worst setup slack, ss 100 C 1.60 V, 5% derate, ns | @@SETUP@@ | at least 0 |
+| Worst hold slack, ff -40 C 1.95 V, 5% derate, ns | @@HOLD@@ | at least 0 |
+| Routing and DRC violations | @@DRV@@ | 0 |
+| Power after done, clk_cal at 100 MHz, q slicing data, tt, uW | @@PDONE@@ | at most 20 |
+| Power in power-down, clk_cal at 100 MHz, tt, uW | @@PPD@@ | at most 20 |
 
-The worst setup path is the combinational one from thr to trim, against its 5 ns bound.
+The worst setup path is the combinational one from thr to trim, @@THR@@ ns against its
+5 ns bound. The power is read by OpenSTA on the routed netlist with its parasitics and
+the tt Liberty, with the activity of a gate-level run of each mode alone, and includes
+the nets driven by the input ports. In power-down it is the two gates' clock pins and
+the clk_cal net between them. With clk_cal stopped in power-down the logic draws only
+its leakage.
 
-The logic bench (model/slicer_cal_tb.sv) runs 689 calibrations around the model, 49 of
-them on scripted decisions and 115 in the threshold adjust and power-down cases. It
+The logic bench (model/slicer_cal_tb.sv) runs 897 calibrations around the model, 49 of
+them on scripted decisions and 323 in the threshold adjust and power-down cases. It
 covers offsets over the whole trim range on both sides and at the carries with noise,
 resets in mid-search and after done with clk_cal running or stopped, and the decision
 delay from 0.2 to 4.9 ns. It checks the final code against the ideal, done within 64
@@ -294,31 +318,50 @@ it does not claim to serve. The bench runs them too and prints their 16 failed c
 (all in the directed steps) as information.
 
 The mode cases check trim against a reference clamp for every calibrated code from 0
-to 63 and every thr from -32 to 31, thr stepping every 2.5 ns through a search without
-moving it, pd in mid-search (1 us, 10 ns and 0.5 ns, with clk_cal running or stopped),
-pd after done, rst_n released while pd is high, and a reset held low across the fall
-of pd. The model's trim fades while pd is high and returns with a 300 ns time constant
-after it falls, and a second copy of the logic with no wait must end more than one code
-off, which shows that the wait is needed. These cases print mode_failures, which the
-row logic_modes judges, and count in failures too.
+to 63 and every thr from -32 to 31, and run every order of pd, rst_n and done around the
+wait: rst_n held low across the fall of pd and released before, inside and after the
+wait, a reset pulse inside the wait, pd pulses of 1 ns and 5 ns on both clock phases in
+mid-search, pd with clk_cal stopped low and high before and after done, a second pd
+inside the wait, and the rise of pd swept over 1 ns either side of the edge that raises
+done in 50 ps steps (48 of those cases searched again and 50 kept the code). In every
+case the bench checks that cal is low while pd is high, that neither gated clock runs
+after done or in power-down, that cal never rises less than 200 clocks after the last
+fall of pd, and that done is only ever high with the code of a search that the reference
+ran on the decisions it got. The model's trim fades while pd is high and returns with a
+300 ns time constant after it falls, and a second copy of the logic with no wait must
+end more than one code off, which shows that the wait is needed.
 
-The reset test (model/slicer_cal_reset_tb.sv) watches code, trim, cal and done from
-every assertion of reset and of pd, after power-up with clk_cal running, held low, held
-high and with pd high, and with thr stepped through a search.
+The reset test (model/slicer_cal_reset_tb.sv) powers up by the rule, pd high with
+clk_cal running, held low and held high, and with rst_n released in power-down or held
+across the fall of pd, and watches code, trim, cal and done through every reset and
+power-down scenario, the pd pulses and a reset inside the wait among them. Its three
+power-ups with pd low are printed apart as information. Their outputs look known only
+because Icarus takes a gated clock's change to or from x as an edge.
+
+The gate-level run compiles the flow's routed netlist with the kit's functional cell
+models in Icarus, with a comparator on trim as q. It finds the edge that raises done in
+a run without pd, and then sweeps the rise of pd in 50 ps steps over 10 ns either side
+of it, each pd long enough to be a power-down. Every case must end with done high and
+the search's code, or with done low and a new search after the wait that ends with
+that code, and done must never be high with another code. The cell models have no
+timing checks and no metastability, so this run shows the order of events in the
+routed netlist and its glitches, not the resolution of the clock gates' latches, which
+take pd asynchronously (see Limits of the figures).
 
 The stock OpenROAD flow (flow/run.sh) places and routes the logic on sky130_fd_sc_hd in
-an 80 by 80 um die, with the kit's clock gate. The constraints take q 1.0 ns (maximum)
-and 0.3 ns (minimum) after the falling edge of clk_cal into the rising-edge registers,
-time the release of rst_n and the fall of pd against a 2 ns input delay, give trim a
-whole period from the clock, since the first decision after each code change is
-dropped, and bound the combinational path from thr to trim by 5 ns. The slack is read
-on the routed design with the flow's parasitics, one Liberty corner at a time.
+an 80 by 80 um die. The constraints take q 1.0 ns (maximum) and 0.3 ns (minimum) after
+the falling edge of clk_cal into the rising-edge registers, time the release of rst_n
+against a 2 ns input delay, make every path from pd false (it is asynchronous in both
+directions and its release passes two flip-flops), give trim a whole period from the
+clock, since the first decision after each code change is dropped, and bound the
+combinational path from thr to trim by 5 ns. CTS takes the two gated nets as its roots,
+so no buffer sits ahead of the gates. The slack is read on the routed design with the
+flow's parasitics, one Liberty corner at a time.
 
 In the same run the planted faults were caught: bit 5 of the trim DAC drawn with 24
-units took trim_range to 20.6 mV at ss_cold, a majority of three in seven gave the logic
-bench 52 failed checks, all in the step-by-step comparison and the directed steps, and
-the threshold adjust added without its clamp gave 66 failed mode checks, all in the
-comparison of trim with the clamped sum.
+units took trim_range to @@FTRIM@@ mV at ss_cold, a majority of three in seven gave the
+logic bench @@FMAJ@@ failed checks, the threshold adjust added without its clamp gave
+@@FTHR@@ failed mode checks, and the wait cleared by a low rst_n gave @@FWAIT@@.
 
 ## Plots
 
@@ -364,23 +407,27 @@ The model does not carry the small threshold change between the calibration and 
 data paths (clock select and input switches) beyond the half shift, which the block
 run reads with DC only. The transistors' residual offsets in the table include it.
 
-The gated clock inside the logic is unknown in Icarus after a power-up with clk_cal
-held high, until clk_cal first falls, because the clock gate's latch has no reset.
-The flip-flops are held in reset meanwhile, and the outputs are known from the
-assertion of reset on. The reset test prints those samples apart from unknown_outputs.
+The power-down currents are read with ibias off, as the receiver's bias generator powers
+down with the slicer. The ibias pin's switch holds the pin at vss, so a bias source left
+on in power-down flows into it, 20 uA more from that source's supply.
 
-The logic's wake counter gets no value from an asynchronous reset, because a second
-asynchronous control on the register that pd loads does not synthesise with the
-project's tools. It is cleared by the first rising edge of clk_cal while rst_n is low,
-which the power-up sequence above asks for. Without that edge it would start at an
-unknown count, and the first calibration could wait up to 255 clocks.
+The logic draws no current in the whole-slicer runs, where it runs in Icarus. Its power
+in each mode comes from the flow's gate-level run and OpenSTA (Calibration logic), and
+adds to the analog figures: after done, @@PDONE@@ uW to the 1.038 mW of the supply power
+row at tt, and in power-down with clk_cal running, @@PPD@@ uW to about 1.3 uW of the
+analog supply (0.72 uA at 1.8 V). Stopping clk_cal in power-down removes most of the
+logic's share.
 
-done holds the logic's search in reset together with pd, so a pd that rises within the
-clock-to-output time of the edge that raises done can give a runt reset that clears the
-code while done stays high. The trim then sits at 32 + thr until the next reset. A
-system that can raise pd at any time should recalibrate after a power-down that came
-within the last clocks of a calibration.
+pd reaches the enables of both clock gates without a synchroniser, so that it stops the
+search before the next edge. A pd that changes inside the aperture of a gate's latch, a
+window of the order of tens of picoseconds around a rising edge of clk_cal, can leave
+the latch undecided. The gated clock then rises late, and only a resolution near the end
+of the 5 ns high phase would give a pulse too short for the flip-flops behind it. This
+is an estimate, not a characterisation: with one pd a second, a 50 ps window in a 10 ns
+period catches about one power-down in 200, and for a latch time constant of the order
+of 50 ps the 5 ns are about a hundred time constants, so such a pulse is not expected in
+the life of a part. The gate-level sweep covers the orders of whole edges only, since
+the functional cell models have no metastability.
 
-The whole-slicer runs take the logic's delay as 30 ps, as its bridges give it, and do
-not carry the routed logic's own gate delays. The path from thr to trim is the one that
-matters for the threshold adjust, and the flow bounds it by 5 ns.
+The wait holds its count while clk_cal is stopped, so after a power-down in which the
+clock stops, the search waits 200 edges counted from when the clock runs again.

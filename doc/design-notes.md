@@ -384,6 +384,8 @@ register, which the Yosys front end refuses ("multiple asynchronous loads
 unsupported"), and a single-control form left cells that the flow's flip-flop mapping
 does not take. The counter therefore has no value until clk_cal rises once with rst_n
 low, which the datasheet's power-up sequence asks for and the reset test applies.
+The clear by rst_n was itself a fault (Wait cleared by a reset, below), and the count
+now takes its value from pd alone.
 
 ## Power-down current read while the nodes still charged
 
@@ -401,3 +403,69 @@ wider than the threshold finder's default band of three ramp steps, and the run 
 figure. The latch's memory of the previous decision moves the threshold by a fraction
 of a millivolt near the crossing, as in the calibrate bench, so the powerdown bench now
 allows the same 0.4 mV band.
+
+## Wait cleared by a reset
+
+The first wake wait was cleared by a low rst_n, so that a plain reset would not wait.
+With rst_n held low across the fall of pd and released 100 ns after it, the search
+started while vbn_trim was still settling and froze the code at 60 at ss_cold and
+ss_hot, where the slicer needs 33. The search's reset also took pd while done was low,
+so done gated its own asynchronous reset. The logic was redesigned: pd loads the wait,
+only clk_cal edges with pd low end it, and the search sits behind a clock gate of its
+own with no reset but rst_n. pdsearch case 3 (the failing sequence) now gives code 33
+and 0.292 mV at ss_cold (signoff sim, 2026-12-26).
+
+## Search inputs reached unevenly by pd
+
+In the first cut of the new logic, pd cleared cal asynchronously and the search's
+next-state logic read cal. A pd at the edge that raises done could then reach the D
+inputs of done and code[0] at different times. In the routed netlist done's input
+moved 1.048 ns after pd and code[0]'s 1.094 ns after it at tt, an order that came from
+the synthesis, not from the design, and the functional gate-level sweep could not
+show it. The search now runs on calibrating, which only rst_n resets, and cal is a
+copy for the slicer that pd also clears.
+
+## Clock buffers ahead of the gates
+
+With clk as the root, CTS put three clkbuf_8 ahead of the two clock gates, and in
+power-down they drew 33 of the logic's 38 uW (flow bench, tt Liberty). CTS now takes
+the gated nets wake_clk and search_clk as its roots, and clk drives only the gates'
+clock pins.
+
+## Logic power after done over its row
+
+After done, q goes on slicing data into the logic. The flow's port buffer on q, a
+clkdlybuf4s15_1, drew 6.4 uW of it, and the row read 20.54 uW against 20. The ports
+now get buf_2 (17.87 uW), and q is gated with calibrating ahead of the majority adder,
+which no longer toggles after done (15.33 uW, flow bench on 2026-12-26).
+
+## pd not timed through the asynchronous pins
+
+The old constraints said pd was timed for recovery like rst_n, but OpenSTA leaves the
+preset and clear arcs out by default, so no path from pd through the wait to the clock
+gate was ever checked. pd is asynchronous in both directions, so every path from it is
+now false, with the reasons in the constraints. The order of events around a clock edge
+is covered by the gate-level sweep instead.
+
+## Mode benches skipped the wake-up wait
+
+With pd high at the operating point, d_cosim hands Icarus its first inputs with no
+edge, so the wait's flip-flops, which pd sets on its rising edge, stayed unknown. Their
+unknown gate enables let unknown edges through and the search ran at once (cal rose
+65 ps after pd fell in the first pdsearch run at ss_cold). The product include now
+gives the logic the slicer's pd through a 1 ns step, so the logic sees a rising edge,
+and all four pdsearch cases then waited 2.03 to 2.04 us.
+
+## Crash reading a timing path
+
+OpenSTA crashed (signal 11) in the flow's slack script when it read the points of a
+path after a later report_checks had invalidated them. The script now reads the path
+right after find_timing_paths.
+
+## pdsearch over its time
+
+Split into four cases, the case with a 1 us pd in mid-search still holds two waits of
+200 clocks, a pulse and a search, 6.1 us of transient. Holding the data clock low until
+shortly before the first search, where no figure is read, cut the first wait's cost by
+about a third, and the case took 419 s at ss_cold with other runs on the machine, 16%
+over the six minutes aimed at.

@@ -51,3 +51,33 @@ of the supply bench at these leads gave 0.363, 0.406 and 0.536 mV at tt, ss_cold
 ff_hot. What the sweeps did not cover is the lead between the points above (50 ps
 apart near the sampling edge, 0.25 ns elsewhere), mismatch samples, and the crossings
 of process, supply and temperature beyond the three corners.
+
+## Spread over mismatch
+
+With the power-down and its new logic in, `make ripple-sweep CORNER=ss_cold JOBS=6`
+ran again on 2026-12-26 (nominal devices, same core). The worst lead is still 2.35 ns,
+with 0.806 mV, and 2.40 and 2.45 ns gave 0.806 and 0.805 mV. No lead of the sweep
+moved by more than 0.10 mV, two steps of the threshold search, from the ss_cold column
+of the table above.
+
+The sweeps ran without mismatch, and at the bench's lead the shift spreads widely over
+mismatch samples. Runs: `signoff sim signoff/slicer.toml supply --corner tt --samples 8`
+and the same at ss_cold, on 2026-12-26, with the preamp, StrongARM and SR latch
+extracted, at the bench's own lead (2.40 ns at tt and 2.35 ns at ss_cold). Threshold
+shift at the worst phase, in mV:
+
+| Sample | tt | ss_cold |
+|---|---|---|
+| 1 | 0.287 | 0.397 |
+| 2 | 0.812 | 1.054 |
+| 3 | 0.512 | 0.506 |
+| 4 | 0.287 | 0.596 |
+| 5 | 0.537 | 0.606 |
+| 6 | 0.362 | 0.544 |
+| 7 | 0.588 | 0.655 |
+| 8 | 0.512 | 0.556 |
+
+The shift ranged from 0.287 to 0.812 mV at tt and from 0.397 to 1.054 mV at ss_cold,
+against the limit of 2.0 mV. Samples 1 and 2 are the ones that the sign-off run uses,
+and sample 2 is the worst at both corners. The cause of the spread was not analysed,
+and nothing in the design was changed for it.
