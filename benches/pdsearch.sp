@@ -26,9 +26,10 @@
 .param t_wake={pulsed ? t_wake2 : t_wake1}
 .param t_ramp0={t_wake + (wake_clocks + search_clocks)*10n} t_ramp1={t_ramp0 + ramp_time}
 
-* With a pulse, the data clock starts shortly before the first search, since no figure
-* is read in the wait ahead of it and the run is shorter without it.
-.param t_data={pulsed ? 2000n : 0}
+* The data clock starts shortly before the first search, as after a power-up whose clock
+* recovery locks late. No figure is read in the wait ahead of it, and the run is shorter
+* without it.
+.param t_data={t_wake1 + 1980n}
 
 vsup vsup 0 {vdd}
 vrst rst_n_src 0 pwl(0 0 {t_release} 0 {t_release+50p} {vdd})

@@ -13,8 +13,8 @@ StrongARM and SR latch come from their layouts and the other blocks from their
 schematics with estimated wire loads. The other transistor figures are from the
 schematic with estimated wire loads, before the core was drawn. Figures named as the
 model's come from the real-number model. Entries R1 to R13 name the sign-off run made
-before the preamp's load went to k = 2/3 (R14), and entries R14 to R20 the sign-off run
-of the design with the modes.
+before the preamp's load went to k = 2/3 (R14), entries R14 to R20 the sign-off run
+of the design with the modes, and entries R21 to R26 that of the redesigned logic.
 
 .. list-table::
    :header-rows: 1
@@ -350,7 +350,7 @@ that no bench ran, its logic, bias and clock-select netlists and power-down wave
 were read, and the routed logic's power was read in OpenSTA. Three holes were found,
 each silent (done high with a wrong code, or current that no row read), with three
 ways in which the obvious repair would fail. The logic was redesigned for them. The
-whole-slicer figures in the last column are from the sign-off run of @@RUN@@, with the
+whole-slicer figures in the last column are from the sign-off run of `.ci/run` on a clean clone on 2026-12-26, with the
 preamp, StrongARM and SR latch extracted and the other blocks on their schematics.
 
 .. list-table::
@@ -370,10 +370,10 @@ preamp, StrongARM and SR latch extracted and the other blocks on their schematic
      - serious
      - pd loads the wait and only the count of clk_cal edges with pd low ends it.
        rst_n has no part in it.
-     - pd_residual, case 3 (that sequence): code 33 and @@R21@@ at ss_cold and ff_hot.
+     - pd_residual, case 3 (that sequence): code 33 and 0.292 and 0.334 mV, the search starting 2.04 us after pd fell at ss_cold and ff_hot.
        The logic bench holds rst_n across the fall of pd and releases it before,
        inside and after the wait, and the planted fault wait_cleared_by_reset (the
-       old clear, in a copy) gave it @@FAULT_WAIT@@ failed mode checks.
+       old clear, in a copy) gave it 178 failed mode checks.
    * - R22
      - The search's reset was rst_n && !(pd && !done), so done gated its own
        asynchronous reset. A pd rising within clock-to-q of the edge that raises done
@@ -386,7 +386,7 @@ preamp, StrongARM and SR latch extracted and the other blocks on their schematic
        and the search runs on its own copy, which only rst_n resets.
      - logic_gate_sweep: the routed netlist in Icarus on the kit's cell models, pd
        swept in 50 ps steps over a clock period either side of the done edge,
-       @@GATE@@ failed cases of 401. The logic bench sweeps pd over plus and minus
+       0 failed cases of 401. The logic bench sweeps pd over plus and minus
        1 ns of that edge in the RTL.
    * - R23
      - The wake counter ran on the free-running clk_cal. In the routed logic eight
@@ -397,8 +397,8 @@ preamp, StrongARM and SR latch extracted and the other blocks on their schematic
        only while the wait runs. CTS takes the two gated nets as its roots, so clk
        drives only the two gates' clock pins.
      - logic_power_done and logic_power_pd (flow bench, tt Liberty, activity from a
-       gate-level VCD of each mode, clk_cal at 100 MHz): @@PDONE@@ uW after done and
-       @@PPD@@ uW in power-down.
+       gate-level VCD of each mode, clk_cal at 100 MHz): 15.3 uW after done and
+       10.7 uW in power-down.
    * - R24
      - A plain two-flop synchroniser on pd misses a pulse between two clock edges,
        while the bias switches act at once: a 5 ns pd empties about 100 mV of
@@ -407,7 +407,7 @@ preamp, StrongARM and SR latch extracted and the other blocks on their schematic
      - pd sets the capture flip-flops, the count and the wait asynchronously, and
        its release passes two flip-flops.
      - pd_residual, case 4 (a 5 ns pd between clock edges in mid-search): the search
-       started over after the wait, @@R24@@. The logic bench's 1 ns and 5 ns pulses
+       started over after the wait, code 33 and 0.292 and 0.334 mV at ss_cold and ff_hot. The logic bench's 1 ns and 5 ns pulses
        on both clock phases.
    * - R25
      - A pd that only freezes the search leaves cal high, and the clock select's cal
@@ -415,7 +415,7 @@ preamp, StrongARM and SR latch extracted and the other blocks on their schematic
      - moderate
      - pd clears cal at once, and cal stays low through the wait.
      - pd_current_search, a 1 us pd in mid-search with both clocks running:
-       @@R25@@. The logic bench checks cal 1 ps after every rise of pd.
+       0.25 and 0.68 uA at ss_cold and ff_hot. The logic bench checks cal 1 ps after every rise of pd.
    * - R26
      - Once rst_n no longer clears the wait, only pd gives it a value: after a
        power-up with pd low the count is unknown.

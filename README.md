@@ -33,8 +33,8 @@ The preamp, the StrongARM and the SR latch are drawn in Magic, and every transis
 figure below is from their extracted layouts (capacitance only), with the bias, input
 switches, trim DAC and clock select on their schematics and estimated wire loads
 between the blocks. The figures are from the run of `signoff run signoff/slicer.toml`
-in `.ci/run` on a clean clone on 2026-12-26, which ended SIGNOFF PASS with all 26
-gating rows met (18 of the locked limits and 8 of the project's own for the modes) and
+in `.ci/run` on a clean clone on 2026-12-26, which ended SIGNOFF PASS with all 29
+gating rows met (18 of the locked limits and 11 of the project's own for the modes) and
 the four stretch rows printed. Where a row has mismatch samples the figure is the
 worst over them (six samples for the offsets and calibration clocks, two for the
 supply shift and the model, four for the DNL, ten for stability and hysteresis). The
@@ -42,7 +42,7 @@ corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C), ss_hot 
 1.62 V, 85 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Rows of the
 specification that name no corner run at all four, the others at the corners shown.
 signoff's table labels the transistor rows "met on the schematic", because four of the
-seven blocks in each bench have no layout, and the logic's rows "configured".
+seven blocks in each bench have no layout.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|
@@ -50,8 +50,8 @@ seven blocks in each bench have no layout, and the logic's rows "configured".
 | Residual offset after calibration, mV | at most 1.5 | 0.500 | 0.250 | | 0.600 | extracted core |
 | Raw offset before calibration, mV | at most 25 | 4.50 | 5.00 | | 5.00 | extracted core |
 | Calibration clocks | at most 64 | 50 | 50 | | 50 | extracted core |
-| Clock to q, ns | at most 1.0 | 0.587 | 0.813 | 0.792 | 0.479 | extracted core |
-| Threshold shift with supply ripple, mV | at most 2.0 | 0.789 | 1.057 | | 0.735 | extracted core |
+| Clock to q, ns | at most 1.0 | 0.587 | 0.810 | 0.791 | 0.479 | extracted core |
+| Threshold shift with supply ripple, mV | at most 2.0 | 0.812 | 1.054 | | 0.735 | extracted core |
 | Supply power, mW | at most 1.2 | 1.038 | | | | extracted core |
 | Errors with the fast clock | 0 | 0 | 0 | 0 | 0 | extracted core |
 | Preamplifier gain, dB | at least 14 | 16.51 | 16.36 | 16.00 | 15.88 | extracted core |
@@ -64,34 +64,44 @@ seven blocks in each bench have no layout, and the logic's rows "configured".
 | Model draws within 1.5 mV, % (500 a sample) | at least 99 | 100 | 100 | | 100 | model |
 | Failed checks of the logic bench | 0 | 0 | | | | RTL and model |
 | Unknown outputs after reset | 0 | 0 | | | | RTL |
-| Setup slack at the slow corner, ns | at least 0 | 0.247 | | | | routed logic |
-| Hold slack at the fast corner, ns | at least 0 | 0.195 | | | | routed logic |
+| Setup slack at the slow corner, ns | at least 0 | 0.330 | | | | routed logic |
+| Hold slack at the fast corner, ns | at least 0 | 0.119 | | | | routed logic |
 | Routing violations | 0 | 0 | | | | routed logic |
 
 The rows of the modes are the project's own, beyond the specification:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | From |
 |---|---|---|---|---|---|---|
-| Supply current in power-down, done high or in reset, uA | at most 5 | 0.72 | 0.67 | 0.82 | 1.20 | extracted core |
-| Supply current in power-down entered during the search, uA | at most 5 | | 0.25 | | 0.65 | extracted core |
-| Time from pd falling to right decisions 2 mV from the threshold, us | at most 1 | 0.699 | 0.684 | 0.779 | 0.724 | extracted core |
-| Threshold after wake-up against before, mV | at most 0.2 | 0.061 | 0.035 | 0.052 | 0.060 | extracted core |
-| Residual after a pd pulse in mid-search and after rst_n released in pd, mV | at most 1.5 | | 0.292 | | 0.334 | extracted core |
+| Supply current in power-down, ibias off, done high or in reset, uA | at most 5 | 0.72 | 0.68 | 0.82 | 1.19 | extracted core |
+| Supply current in power-down entered during the search, ibias off, uA | at most 5 | | 0.25 | | 0.68 | extracted core |
+| Time from pd falling to right decisions 2 mV from the threshold, us | at most 1 | 0.706 | 0.684 | 0.769 | 0.724 | extracted core |
+| Threshold after wake-up against before, mV | at most 0.2 | 0.061 | 0.035 | 0.053 | 0.060 | extracted core |
+| Residual after a calibration that follows a power-down, worst of four orders, mV | at most 1.5 | | 0.292 | | 0.334 | extracted core |
 | DNL of the threshold over codes 24 to 40, steps | at most 0.5 | 0.025 | 0.033 | 0.076 | 0.026 | extracted core |
 | Errors after thr steps from 0 to -13 while slicing | 0 | 0 | 0 | | 0 | extracted core |
-| Failed checks of the logic bench's thr and pd cases | 0 | 0 | | | | RTL and model |
+| Failed checks of the logic bench's thr, pd and wait cases | 0 | 0 | | | | RTL and model |
+| Failed cases of the routed logic with pd swept around the done edge | 0 | 0 of 401 | | | | routed logic |
+| Logic power after done, clk_cal at 100 MHz, uW | at most 20 | 15.3 | | | | routed logic |
+| Logic power in power-down, clk_cal at 100 MHz, uW | at most 20 | 10.7 | | | | routed logic |
 
 The offsets are read with a threshold search of 0.05 mV resolution, so they come in
 steps of 0.05 mV. Clock to q splits into 0.172 ns of clock select, 0.454 ns of
-StrongARM and 0.189 ns of latch at ss_cold. The logic's rows are judged once, at no
+StrongARM and 0.186 ns of latch at ss_cold. The logic's rows are judged once, at no
 transistor corner: the flow times the kit's ss 100 C 1.60 V and ff -40 C 1.95 V
-Liberty with a 5% derate. The power-down rows run with thr at +16 steps, so that the
-trim carries a large current that must return after the power-down. The planted faults
+Liberty with a 5% derate, and reads the logic's power with the tt Liberty and the
+activity of a gate-level run of each mode. The logic draws no current in the
+whole-slicer runs, so its power adds to the analog rows. The power-down rows run with
+thr at +16 steps, so that the trim carries a large current that must return after the
+power-down, and with ibias off, since the pin's switch sinks a source left on. The four
+orders of the residual after a power-down are rst_n released while pd is high, a 1 us
+pd pulse in mid-search, rst_n held low across the fall of pd and released 100 ns after
+it, and a 5 ns pd pulse in mid-search, each a run of its own. The planted faults
 were each caught by their row in the same run: a cross-coupled load as wide as the
 diode (preamp bandwidth 164 MHz at ss_hot), bit 5 of the trim drawn with 24 units
-(trim range 20.6 mV at ss_cold), a majority of three in seven in the logic (52 failed
-checks), the threshold adjust added without its clamp (66 failed mode checks), and an
-untapped well in the preamp's layout (its LVS).
+(trim range 20.6 mV at ss_cold), a majority of three in seven in the logic (122 failed
+checks), the threshold adjust added without its clamp (66 failed mode checks), the wake
+wait cleared by a low rst_n (178 failed mode checks), and an untapped well in the
+preamp's layout (its LVS).
 
 Each drawn cell also has a configuration of its own (signoff/preamp.toml,
 signoff/strongarm.toml, signoff/srlatch.toml), which checks DRC in KLayout's deck and

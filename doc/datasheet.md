@@ -91,7 +91,7 @@ is smallest against the reach. During the search thr is
 ignored, and a change of thr never starts a new calibration.
 
 The add is combinational inside the logic, whose search clock is stopped after done.
-The routed logic's path from thr to trim is @@THR@@ ns at the flow's slow Liberty corner
+The routed logic's path from thr to trim is 4.57 ns at the flow's slow Liberty corner
 (ss, 100 C, 1.60 V), and the whole-slicer run carries it: the logic's thr inputs take
 that delay, the delayed change lands 100 ps ahead of a sampling edge, and decisions 5 mV
 beyond the moved threshold are right from the second data clock after it. So a system
@@ -195,8 +195,8 @@ low R and C). A blank cell is a corner where the row does not run.
 | Calibration time, clocks | reset release to done, 6 samples | 50 | 50 | | 50 | at most 64 | extracted core |
 | Wrong decisions | PRBS7 at 400 Mb/s, 5 mV beyond the calibrated threshold | 0 | 0 | 0 | 0 | 0 | extracted core |
 | Wrong decisions | the same with a 500 MHz data clock | 0 | 0 | 0 | 0 | 0 (stretch) | extracted core |
-| Clock to q, ns | 50% to 50%, 5 mV beyond the threshold, 400 MHz, worse edge | 0.587 | 0.813 | 0.792 | 0.479 | at most 1.0 | extracted core |
-| Threshold shift under supply ripple, mV | 50 mVpp 100 MHz square through 2 ohm, worst phase, 2 samples | 0.789 | 1.057 | | 0.735 | at most 2.0 | extracted core |
+| Clock to q, ns | 50% to 50%, 5 mV beyond the threshold, 400 MHz, worse edge | 0.587 | 0.810 | 0.791 | 0.479 | at most 1.0 | extracted core |
+| Threshold shift under supply ripple, mV | 50 mVpp 100 MHz square through 2 ohm, worst phase, 2 samples | 0.812 | 1.054 | | 0.735 | at most 2.0 | extracted core |
 | Supply power, mW | 400 MHz, calibration finished | 1.038 | | | | at most 1.2 | extracted core |
 | Preamp gain, dB | low frequency, real source and loads | 16.51 | 16.36 | 16.00 | 15.88 | at least 14 | extracted core |
 | Preamp bandwidth, MHz | -3 dB | 544 | 537 | 466 | 570 | at least 400 | extracted core |
@@ -206,16 +206,16 @@ low R and C). A blank cell is a corner where the row does not run.
 | Input-referred noise, uV rms | estimate from .noise, StrongARM in reset | 203 | 183 | 229 | 232 | none | extracted core |
 | Model against transistors, codes | calibrated code, 2 samples | 0 | 0 | | 0 | at most 1 | model and extracted core |
 | Model yield, % | 500 draws a sample, within 1.5 mV, 2 samples | 100 | 100 | | 100 | at least 99 (stretch) | model |
-| Power-down supply current, uA | ibias off, both clocks running, entered with done high and in reset, last 100 ns of 400 ns | 0.72 | 0.67 | 0.82 | 1.20 | at most 5 | extracted core |
-| Power-down supply current, uA | ibias off, both clocks running, entered during the search, last 500 ns of 1 us | | 0.25 | | 0.65 | at most 5 | extracted core |
-| Wake-up, us | pd falling to every decision right 2 mV beyond the threshold, thr at +16 | 0.699 | 0.684 | 0.779 | 0.724 | at most 1.0 | extracted core |
-| Threshold after wake-up, mV | against before the power-down, thr at +16 | 0.061 | 0.035 | 0.052 | 0.060 | at most 0.2 | extracted core |
-| Residual offset after power-down, mV | 1 us pd pulse in mid-search, and rst_n released while pd is high | | 0.292 | | 0.334 | at most 1.5 | extracted core |
+| Power-down supply current, uA | ibias off, both clocks running, entered with done high and in reset, last 100 ns of 400 ns | 0.72 | 0.68 | 0.82 | 1.19 | at most 5 | extracted core |
+| Power-down supply current, uA | ibias off, both clocks running, entered during the search, last 500 ns of 1 us | | 0.25 | | 0.68 | at most 5 | extracted core |
+| Wake-up, us | pd falling to every decision right 2 mV beyond the threshold, thr at +16 | 0.706 | 0.684 | 0.769 | 0.724 | at most 1.0 | extracted core |
+| Threshold after wake-up, mV | against before the power-down, thr at +16 | 0.061 | 0.035 | 0.053 | 0.060 | at most 0.2 | extracted core |
+| Residual offset after power-down, mV | worst of rst_n released while pd is high, a 1 us pd pulse in mid-search, rst_n held low across the fall of pd and released 100 ns after it, and a 5 ns pd pulse in mid-search | | 0.292 | | 0.334 | at most 1.5 | extracted core |
 | Threshold DNL, steps | codes 24 to 40 across the 31/32 carry, DC, 4 samples | 0.025 | 0.033 | 0.076 | 0.026 | at most 0.5 | extracted core |
-| Wrong decisions after a thr step | 0 to -13 steps, 100 ps ahead of a sampling edge, 5 mV beyond, from the second data clock | 0 | 0 | | 0 | 0 | extracted core |
+| Wrong decisions after a thr step | 0 to -13 steps through the routed delay of 4.57 ns, reaching the logic 100 ps ahead of a sampling edge, 5 mV beyond, from the second data clock after that | 0 | 0 | | 0 | 0 | extracted core |
 
 The offsets are read with a threshold search of 0.05 mV resolution. Clock to q at
-ss_cold splits into 0.172 ns of clock select, 0.454 ns of StrongARM and 0.189 ns of
+ss_cold splits into 0.172 ns of clock select, 0.454 ns of StrongARM and 0.186 ns of
 latch, as the slice bench printed it in the same run. The rows from the power-down
 current on are the project's own, beyond the specification. In the same run the thr step
 bench's moved threshold gave a step of 0.930, 0.830 and 1.038 mV at tt, ss_cold and
@@ -258,7 +258,7 @@ whole slicer with its own block runs (the model bench runs at tt, ss_cold and ff
 | Code of the transistors | 37 | 32 | 38 | 32 | 36 | 33 |
 | Code of the model | 37 | 32 | 38 | 32 | 36 | 33 |
 | Calibration clocks of the model | 50 | 50 | 50 | 50 | 50 | 50 |
-| Worst residual of 500 draws, mV | 0.644 | 0.635 | 0.572 | 0.701 | 0.712 | 0.748 |
+| Worst residual of 500 draws, mV | 0.640 | 0.657 | 0.596 | 0.561 | 0.738 | 0.696 |
 
 Bits 1 to 5 weigh 2, 4, 8, 16 and 32 times bit 0 to within 0.8% in every sample. The model
 calibrates without noise when its code is compared, since the transistor run is a
@@ -274,7 +274,7 @@ weight of 22.41 and 22.52 mV and a yield of 98.4% on both samples, with residual
 by about 2.5 mV, so about 2% of draws fall outside it. The model counts calibration
 clocks as the transistor bench does, the rising edges of clk_cal after the release up
 to and including the one that raises done, so both give 50. Every draw of every sample
-calibrated within 1.5 mV, the worst at 0.748 mV. The bias diode voltages of the block
+calibrated within 1.5 mV, the worst at 0.738 mV. The bias diode voltages of the block
 deck and the whole slicer agreed to 0.003 uV or better, and to 2.3 uV at ss_cold sample
 1. The coarse raw thresholds agreed to 0.0004 mV or better, except at tt sample 1 and
 ss_cold sample 1, where they differed by one ramp step (0.5 mV).
@@ -289,17 +289,17 @@ reaches nothing but the two gates' clock pins.
 
 | Check | Figure | Limit |
 |---|---|---|
-| Failed checks of the logic bench | @@LB@@ | 0 |
-| Failed checks of its threshold adjust, power-down and wake-up cases | @@LM@@ | 0 |
-| Unknown outputs in the reset test | @@LR@@ | 0 |
-| Failed cases of the routed netlist with pd swept around the done edge | @@GATE@@ of 401 | 0 |
-| Worst setup slack, ss 100 C 1.60 V, 5% derate, ns | @@SETUP@@ | at least 0 |
-| Worst hold slack, ff -40 C 1.95 V, 5% derate, ns | @@HOLD@@ | at least 0 |
-| Routing and DRC violations | @@DRV@@ | 0 |
-| Power after done, clk_cal at 100 MHz, q slicing data, tt, uW | @@PDONE@@ | at most 20 |
-| Power in power-down, clk_cal at 100 MHz, tt, uW | @@PPD@@ | at most 20 |
+| Failed checks of the logic bench | 0 | 0 |
+| Failed checks of its threshold adjust, power-down and wake-up cases | 0 | 0 |
+| Unknown outputs in the reset test | 0 | 0 |
+| Failed cases of the routed netlist with pd swept around the done edge | 0 of 401 | 0 |
+| Worst setup slack, ss 100 C 1.60 V, 5% derate, ns | 0.330 | at least 0 |
+| Worst hold slack, ff -40 C 1.95 V, 5% derate, ns | 0.119 | at least 0 |
+| Routing and DRC violations | 0 | 0 |
+| Power after done, clk_cal at 100 MHz, q slicing data, tt, uW | 15.3 | at most 20 |
+| Power in power-down, clk_cal at 100 MHz, tt, uW | 10.7 | at most 20 |
 
-The worst setup path is the combinational one from thr to trim, @@THR@@ ns against its
+The worst setup path is the combinational one from thr to trim, 4.57 ns against its
 5 ns bound. The power is read by OpenSTA on the routed netlist with its parasitics and
 the tt Liberty, with the activity of a gate-level run of each mode alone, and includes
 the nets driven by the input ports. In power-down it is the two gates' clock pins and
@@ -359,9 +359,9 @@ so no buffer sits ahead of the gates. The slack is read on the routed design wit
 flow's parasitics, one Liberty corner at a time.
 
 In the same run the planted faults were caught: bit 5 of the trim DAC drawn with 24
-units took trim_range to @@FTRIM@@ mV at ss_cold, a majority of three in seven gave the
-logic bench @@FMAJ@@ failed checks, the threshold adjust added without its clamp gave
-@@FTHR@@ failed mode checks, and the wait cleared by a low rst_n gave @@FWAIT@@.
+units took trim_range to 20.6 mV at ss_cold, a majority of three in seven gave the
+logic bench 122 failed checks, the threshold adjust added without its clamp gave
+66 failed mode checks, and the wait cleared by a low rst_n gave 178.
 
 ## Plots
 
@@ -413,8 +413,8 @@ on in power-down flows into it, 20 uA more from that source's supply.
 
 The logic draws no current in the whole-slicer runs, where it runs in Icarus. Its power
 in each mode comes from the flow's gate-level run and OpenSTA (Calibration logic), and
-adds to the analog figures: after done, @@PDONE@@ uW to the 1.038 mW of the supply power
-row at tt, and in power-down with clk_cal running, @@PPD@@ uW to about 1.3 uW of the
+adds to the analog figures: after done, 15.3 uW to the 1.038 mW of the supply power
+row at tt, and in power-down with clk_cal running, 10.7 uW to about 1.3 uW of the
 analog supply (0.72 uA at 1.8 V). Stopping clk_cal in power-down removes most of the
 logic's share.
 

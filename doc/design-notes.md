@@ -468,4 +468,8 @@ Split into four cases, the case with a 1 us pd in mid-search still holds two wai
 200 clocks, a pulse and a search, 6.1 us of transient. Holding the data clock low until
 shortly before the first search, where no figure is read, cut the first wait's cost by
 about a third, and the case took 419 s at ss_cold with other runs on the machine, 16%
-over the six minutes aimed at.
+over the six minutes aimed at. In the first clean-clone CI run of this logic the pulsed
+cases took 319 to 404 s and the whole run 1542 s, 42 s over the 25 minutes aimed at.
+The two cases without a pulse then got the same start of the data clock, which took
+them from 236 to 250 s in that run to 155 s each at ss_cold with two runs on the
+machine, and their residual and code did not move (0.292 mV, code 33).
