@@ -182,11 +182,19 @@ extracted netlist renumbers its devices:
     signoff sim signoff/slicer.toml preamp_op --corner tt --schematic
 
 The logic's bench and reset test, and its OpenROAD flow, also run alone, and the
-model bench at one corner through signoff:
+model bench at one corner through signoff. The flow's script goes on from the routed
+netlist to a gate-level run in Icarus, which sweeps pd around the edge that raises
+done, and to the logic's power after done and in power-down:
 
     make logic
     make flow
     signoff sim signoff/slicer.toml model --corner tt --samples 2
+
+The whole-slicer benches that start from a settled operating point (calibrate, slice,
+supply, thrstep and the model bench) run the logic built with a wait of one clock,
+after a pd pulse at the logic's own input, since they stand for a slicer whose power-up
+wait is over (benches/logic_settled.inc). The mode benches powerdown and pdsearch run
+the product's wait of 200 clocks (benches/logic_product.inc).
 
 The datasheet's plots are drawn from the out folder of a whole sign-off run of the
 slicer with `make datasheet-plots RUN=build/signoff/slicer` (matplotlib in build/venv).
