@@ -429,7 +429,8 @@ preamp, StrongARM and SR latch extracted and the other blocks on their schematic
 
 Lesser findings, with their fixes: pdsearch's two sequences took 740 to 750 s a run,
 the longest of CI, and its four cases now run side by side through the row's `at`
-list, the longest at @@PDTIME@@ s. The thrstep bench gives the logic's thr bridges the
+list, the longest at 404 s (the 1 us pulse at ff_hot, which holds two
+waits), and .ci/run took 1491 s on a clean clone on 8 cores with nothing else running. The thrstep bench gives the logic's thr bridges the
 routed path from thr to trim at the slow Liberty corner (4.57 ns), and counts from the
 second data clock after the delayed change. The datasheet writes the power-down
 current's condition (ibias off), and the threshold adjust's reach of 20 steps either

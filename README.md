@@ -201,11 +201,14 @@ slicer with `make datasheet-plots RUN=build/signoff/slicer` (matplotlib in build
 
 `.ci/run` installs what the project uses and then runs `make check`. On a clean
 clone with an empty HOME, on a machine of 8 cores with nothing else running,
-`make check` took 1453 s of wall time on 2026-12-26, as .ci/run printed it after the
-installs. The slicer's spec check took 1342 s of it and its faults check 80 s, and
-it ended SIGNOFF PASS with all 26 gating rows met (the results above). The three drawn cells'
-configurations ended SIGNOFF PASS too. The ss_hot corner and the mode benches took
-the time from the 748 s of the run before them to this.
+`make check` took 1491 s of wall time on 2026-12-26, as .ci/run printed it after the
+installs. The slicer's spec check took 1315 s of it and its faults check 141 s, and
+it ended SIGNOFF PASS with all 29 gating rows met (the results above). The three drawn
+cells' configurations ended SIGNOFF PASS too. The longest single run was pdsearch's
+case with a 1 us pd in mid-search at ff_hot, 404 s, since it holds two waits of 200
+clocks. Two clean-clone runs before the power-down rows were moved ahead in
+signoff/slicer.toml, where they started last, took 1542 and 1553 s with the same
+figures.
 
 ## Sign-off
 

@@ -30,8 +30,8 @@ calibration, and a threshold adjust that moves the decision level in trim steps.
 | ibias | input | 20 uA bias current sunk by the slicer |
 | clk_data | input | Data clock, 400 MHz. The slicer samples on its falling edge |
 | clk_cal | input | Calibration clock, 100 MHz. The slicer samples on its falling edge and the logic takes q on its rising edge |
-| rst_n | input | Calibration reset, low active and asynchronous. Its release starts the calibration |
-| pd | input | Power-down, high active and asynchronous. The bias currents stop, the StrongARM is held in reset, q holds, and the logic keeps code and done |
+| rst_n | input | Calibration reset, low active and asynchronous. Its release starts the calibration, once any wait after a power-down is over |
+| pd | input | Power-down, high active and asynchronous. The bias currents stop, the StrongARM is held in reset, q holds, cal falls, and the logic keeps code and done. After pd falls the logic waits 200 clk_cal edges. High at power-up |
 | thr[5:0] | input | Decision threshold adjust, two's complement, in trim steps. It is applied while done is high and ignored during the search |
 | q, qb | output | Latched decision, held from one sampling edge to the next. q is high when inp is above inn |
 | done | output | High once the trim code is frozen |
@@ -132,9 +132,9 @@ with no power-down before it still calibrates in 50 clocks.
 | clk_cal stopped after the fall of pd | the count holds, so the wait ends 200 edges after pd fell, counted once the clock runs again |
 | pd at the edge that raises done | either done high with the search's code, or done low and a new search after the wait |
 
-A power-down always ends in one of the two states of the table's last row: the search's
-flip-flops sit behind their own clock gate and have no reset but rst_n, so an edge
-either reaches all of them or none.
+Whatever its timing, a power-down ends in one of the two outcomes of the table's last
+row, because the search's flip-flops sit behind their own clock gate and have no reset
+but rst_n, so an edge either reaches all of them or none.
 
 The wake bench (benches/wake.sp) runs the front end at code 0, the largest trim
 imbalance, with pd high at the operating point and the bench current off, and reads
@@ -285,7 +285,8 @@ rtl/slicer_cal.sv is synthesisable SystemVerilog. It has two clock gates, the ki
 sky130_fd_sc_hd__dlclkp_1 in the flow and a latch with an AND gate in simulation. The
 search gate runs while done is low and no wait is pending, and the wake gate runs only
 during the wait after a power-down, so once done is high, or while pd is high, clk_cal
-reaches nothing but the two gates' clock pins.
+reaches nothing but the two gates' clock pins. The figures below are from the same
+sign-off run as the Electrical characteristics.
 
 | Check | Figure | Limit |
 |---|---|---|

@@ -472,4 +472,7 @@ over the six minutes aimed at. In the first clean-clone CI run of this logic the
 cases took 319 to 404 s and the whole run 1542 s, 42 s over the 25 minutes aimed at.
 The two cases without a pulse then got the same start of the data clock, which took
 them from 236 to 250 s in that run to 155 s each at ss_cold with two runs on the
-machine, and their residual and code did not move (0.292 mV, code 33).
+machine, and their residual and code did not move (0.292 mV, code 33). The next
+clean-clone run still took 1553 s, because signoff started the power-down rows last,
+after every locked row, and one pulsed case ran alone at the end. With those rows first
+in signoff/slicer.toml the run took 1491 s, with the same figures.
