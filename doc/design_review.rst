@@ -370,7 +370,11 @@ preamp, StrongARM and SR latch extracted and the other blocks on their schematic
      - serious
      - pd loads the wait and only the count of clk_cal edges with pd low ends it.
        rst_n has no part in it.
-     - pd_residual, case 3 (that sequence): code 33 and 0.292 and 0.334 mV, the search starting 2.04 us after pd fell at ss_cold and ff_hot.
+     - pd_residual, case 3 (that sequence): code 33 and 0.292 and 0.334 mV at
+       ss_cold and ff_hot, the search starting 2.04 us after pd fell. The same
+       case with the old logic built in a copy (signoff sim at ss_cold) froze the
+       code at 60 with no crossing within 2.5 mV, and the bench's post script
+       refused it, since its search started 0.1 us after pd fell.
        The logic bench holds rst_n across the fall of pd and releases it before,
        inside and after the wait, and the planted fault wait_cleared_by_reset (the
        old clear, in a copy) gave it 178 failed mode checks.

@@ -408,12 +408,15 @@ allows the same 0.4 mV band.
 
 The first wake wait was cleared by a low rst_n, so that a plain reset would not wait.
 With rst_n held low across the fall of pd and released 100 ns after it, the search
-started while vbn_trim was still settling and froze the code at 60 at ss_cold and
-ss_hot, where the slicer needs 33. The search's reset also took pd while done was low,
-so done gated its own asynchronous reset. The logic was redesigned: pd loads the wait,
-only clk_cal edges with pd low end it, and the search sits behind a clock gate of its
-own with no reset but rst_n. pdsearch case 3 (the failing sequence) now gives code 33
-and 0.292 mV at ss_cold (signoff sim, 2026-12-26).
+started at the release, 0.1 us after pd fell, while vbn_trim was still settling, and
+froze the code at 60 where the slicer needs 33. The threshold finder saw no crossing
+within 2.5 mV, with done high (pdsearch case 3 at ss_cold on the extracted core with the
+old logic built in a copy, signoff sim, 2026-12-26; the post script now refuses such a
+run, since the search starts before the wait). The search's reset also took pd while
+done was low, so done gated its own asynchronous reset. The logic was redesigned: pd
+loads the wait, only clk_cal edges with pd low end it, and the search sits behind a
+clock gate of its own with no reset but rst_n. The same case now gives code 33 and
+0.292 mV at ss_cold (the clean-clone sign-off run, extracted core).
 
 ## Search inputs reached unevenly by pd
 
@@ -422,21 +425,24 @@ next-state logic read cal. A pd at the edge that raises done could then reach th
 inputs of done and code[0] at different times. In the routed netlist done's input
 moved 1.048 ns after pd and code[0]'s 1.094 ns after it at tt, an order that came from
 the synthesis, not from the design, and the functional gate-level sweep could not
-show it. The search now runs on calibrating, which only rst_n resets, and cal is a
-copy for the slicer that pd also clears.
+show it. These times are from OpenSTA on the flow bench's routed netlist of that cut
+(tt Liberty, preset and clear arcs enabled, 2026-12-26). The search now runs on
+calibrating, which only rst_n resets, and cal is a copy for the slicer that pd also
+clears.
 
 ## Clock buffers ahead of the gates
 
 With clk as the root, CTS put three clkbuf_8 ahead of the two clock gates, and in
-power-down they drew 33 of the logic's 38 uW (flow bench, tt Liberty). CTS now takes
+power-down they drew 33 of the logic's 38 uW (the flow bench's first run of the new
+logic, tt Liberty, 2026-12-26). CTS now takes
 the gated nets wake_clk and search_clk as its roots, and clk drives only the gates'
 clock pins.
 
 ## Logic power after done over its row
 
 After done, q goes on slicing data into the logic. The flow's port buffer on q, a
-clkdlybuf4s15_1, drew 6.4 uW of it, and the row read 20.54 uW against 20. The ports
-now get buf_2 (17.87 uW), and q is gated with calibrating ahead of the majority adder,
+clkdlybuf4s15_1, drew 6.4 uW of it, and the row read 20.54 uW against 20 (flow bench,
+2026-12-26). The ports now get buf_2 (17.87 uW in the next run), and q is gated with calibrating ahead of the majority adder,
 which no longer toggles after done (15.33 uW, flow bench on 2026-12-26).
 
 ## pd not timed through the asynchronous pins
@@ -452,9 +458,10 @@ is covered by the gate-level sweep instead.
 With pd high at the operating point, d_cosim hands Icarus its first inputs with no
 edge, so the wait's flip-flops, which pd sets on its rising edge, stayed unknown. Their
 unknown gate enables let unknown edges through and the search ran at once (cal rose
-65 ps after pd fell in the first pdsearch run at ss_cold). The product include now
+65 ps after pd fell in the first pdsearch run at ss_cold, signoff sim on the extracted
+core, 2026-12-26). The product include now
 gives the logic the slicer's pd through a 1 ns step, so the logic sees a rising edge,
-and all four pdsearch cases then waited 2.03 to 2.04 us.
+and all four pdsearch cases then waited 2.03 to 2.04 us (the same bench at ss_cold).
 
 ## Crash reading a timing path
 
@@ -476,3 +483,11 @@ machine, and their residual and code did not move (0.292 mV, code 33). The next
 clean-clone run still took 1553 s, because signoff started the power-down rows last,
 after every locked row, and one pulsed case ran alone at the end. With those rows first
 in signoff/slicer.toml the run took 1491 s, with the same figures.
+
+## Fault patch off its context
+
+After the search moved onto calibrating and q was gated ahead of the majority adder,
+the planted majority_of_three patch no longer applied, since its context held the old
+line of the adder (`patch -p1 --dry-run` on the tree). The three logic patches were
+written again against the new logic with the same slips, and each was applied in a copy
+and caught by the logic bench (122, 66 and 178 failed checks), as in the sign-off run.
