@@ -430,6 +430,12 @@ preamp, StrongARM and SR latch extracted and the other blocks on their schematic
      - logic_reset: every output known after power-up by the rule with clk_cal
        running, held low and held high. calibration_time: 50 clocks. The reset test
        prints its power-ups with pd low apart, as information.
+   * - R27
+     - The power-up sequence allowed releasing rst_n while pd was high; done then
+       rose after the wait plus 50 clocks, over the specification's 64.
+     - moderate
+     - The datasheet asks for the release after the wait.
+     - No row: documents changed only.
 
 Lesser findings, with their fixes: pdsearch's two sequences took 740 to 750 s a run,
 the longest of CI, and its four cases now run side by side through the row's `at`

@@ -72,7 +72,8 @@ which the slicer decided.
 | 11 to 50 | bits 4 to 0, eight clocks each |
 | 50 | code frozen, cal falls, done rises |
 
-So done rises 50 clocks (500 ns) after the release, against the specification's 64.
+So done rises 50 clocks (500 ns) after a release with no wait pending, against the
+specification's 64.
 Once done is high, the logic stops its own clock. The half-unit cells then sit one on
 each side, which moves the threshold by half a trim step, so the final threshold lands
 within about half a step of zero rather than anywhere inside a step. A new reset,
@@ -132,6 +133,9 @@ with no power-down before it still calibrates in 50 clocks.
 | clk_cal stopped after the fall of pd | the count holds, so the wait ends 200 edges after pd fell, counted once the clock runs again |
 | pd at the edge that raises done | either done high with the search's code, or done low and a new search after the wait |
 
+In the cases where rst_n is released while pd is high or early in the wait, done comes
+more than 64 clocks after the release, which fails the specification's 64 clocks.
+
 Whatever its timing, a power-down ends in one of the two outcomes of the table's last
 row, because the search's flip-flops sit behind their own clock gate and have no reset
 but rst_n, so an edge either reaches all of them or none.
@@ -155,13 +159,18 @@ The logic's wait gets its value only from pd, and the bias needs the same time a
 power-up as after a power-down, so a power-up is a wake-up in every respect:
 
 1. Apply the supply with pd high and rst_n low, then ibias and clk_cal.
-2. Release rst_n whenever convenient, while pd is still high or later.
-3. Drop pd once the supply, ibias and clk_cal are up. The logic waits its 200 clocks
-   and then calibrates, so done rises about 2.5 us after pd falls.
+2. Drop pd once the supply, ibias and clk_cal are up. The logic then waits its 200
+   clocks.
+3. Release rst_n once that wait is over. done then rises 50 clocks later.
+
+A release of rst_n while pd is high, or more than 14 clocks before the wait ends, fails
+the specification's 64 clocks, because the search starts only after the wait, so done
+rises about 2.5 us after pd falls however early rst_n was released.
 
 With pd low at power-up the wait has no value and the search may never start, and
 with rst_n high the code and done are unknown until the first reset. The reset test
-powers up by these steps with clk_cal running, held low and held high.
+powers up by step 1, with pd high and rst_n low, with clk_cal running, held low and
+held high.
 
 ## Drift after calibration
 
@@ -192,7 +201,7 @@ low R and C). A blank cell is a corner where the row does not run.
 |---|---|---|---|---|---|---|---|
 | Residual input offset, mV | after calibration, 6 samples | 0.500 | 0.250 | | 0.600 | at most 1.5 | extracted core |
 | Raw input offset, mV | code 32, before calibration, 6 samples | 4.50 | 5.00 | | 5.00 | reported against the trim reach | extracted core |
-| Calibration time, clocks | reset release to done, 6 samples | 50 | 50 | | 50 | at most 64 | extracted core |
+| Calibration time, clocks | reset released with no wait pending, to done, 6 samples | 50 | 50 | | 50 | at most 64 | extracted core |
 | Wrong decisions | PRBS7 at 400 Mb/s, 5 mV beyond the calibrated threshold | 0 | 0 | 0 | 0 | 0 | extracted core |
 | Wrong decisions | the same with a 500 MHz data clock | 0 | 0 | 0 | 0 | 0 (stretch) | extracted core |
 | Clock to q, ns | 50% to 50%, 5 mV beyond the threshold, 400 MHz, worse edge | 0.587 | 0.810 | 0.791 | 0.479 | at most 1.0 | extracted core |

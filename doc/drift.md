@@ -202,8 +202,9 @@ change. By this budget a chip calibrated at one end of the range and run at the 
 needs one reset on the way, although the six draws themselves stayed within 1.5 mV.
 With thr at plus or minus 16 it is due after about 18 C, and a larger raw offset
 shortens the interval in proportion to the applied trim. The sign-off table in the
-datasheet's Electrical characteristics gives raw offsets of up to 7.5 mV at tt and
-8 mV at ss_cold on its own samples, and for such draws the 10 mV row applies.
+datasheet's Electrical characteristics gives raw offsets of up to 4.50 mV at tt and
+5.00 mV at ss_cold and ff_hot on its own samples. These are within the 5.0 mV of the
+first row of the table above (worst raw offset), which applies to them with thr at 0.
 
 ## Limits
 
