@@ -209,7 +209,10 @@ cells' configurations ended SIGNOFF PASS too. The longest single run was pdsearc
 case with a 1 us pd in mid-search at ff_hot, 404 s, since it holds two waits of 200
 clocks. Two clean-clone runs before the power-down rows were moved ahead in
 signoff/slicer.toml, where they started last, took 1542 and 1553 s with the same
-figures.
+figures. A later clean-clone run, after a change to the documents alone, took 1821 s
+on the same 8 cores with nothing else of the project running (spec check 1647 s,
+faults 143 s) and ended SIGNOFF PASS for every configuration. The cause of the longer
+time was not found.
 
 ## Sign-off
 
